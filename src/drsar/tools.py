@@ -44,7 +44,7 @@ def git_commit(root: Path) -> str:
                            text=True, timeout=30)
         if h.returncode != 0:
             return "unknown"
-        d = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+        d = subprocess.run(["git", "status", "--porcelain"], cwd=root,
                            capture_output=True, text=True, timeout=30)
         return h.stdout.strip() + ("+dirty" if d.stdout.strip() else "")
     except (OSError, subprocess.TimeoutExpired):

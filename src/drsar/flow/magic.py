@@ -1,0 +1,154 @@
+"""Magic in batch: Tcl templates from src/drsar/tcl/, one run folder per step, a sentinel that proves the script
+ran to its end. A Tcl error, a crash, a missing sentinel or a missing tool is a DrsarError, never a pass."""
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+
+from .. import tools
+from ..errors import DrsarError
+from ..paths import TCL, cell_dir, kit_file
+
+DONE = "DRSAR_DONE"
+FAIL = "DRSAR_ERROR:"
+_TOKEN = re.compile(r"@([A-Z_]+)@")
+
+# Wrapped around every template: a Tcl error inside ends Magic with a line the caller turns into a DrsarError.
+_WRAP = """\
+if {[catch {
+%s
+} drsar_err]} {
+    puts stdout "%s $drsar_err"
+    quit -noprompt
+}
+puts stdout "%s"
+quit -noprompt
+"""
+
+
+def process(spec: dict) -> str:
+    return spec["meta"]["process"]
+
+
+def magicrc(spec: dict) -> Path:
+    p = process(spec)
+    return kit_file(p, f"libs.tech/magic/{p}.magicrc")
+
+
+def tcl_quote(value: object) -> str:
+    """A value as one Tcl word in braces (paths and names from the project hold no braces)."""
+    s = str(value)
+    if any(c in s for c in "{}\\\n"):
+        raise DrsarError(f"value {s!r} cannot be passed to Magic (braces, backslash or newline)")
+    return "{" + s + "}"
+
+
+def render(template: str, **subs: object) -> str:
+    """Fill the @NAME@ tokens of src/drsar/tcl/<template>; every token must be given and every value used."""
+    path = TCL / template
+    if not path.is_file():
+        raise DrsarError(f"Tcl template missing: {path.name} (the package is incomplete)")
+    text = path.read_text()
+    wanted = set(_TOKEN.findall(text))
+    given = set(subs)
+    if wanted != given:
+        raise DrsarError(f"Tcl template {template}: tokens {sorted(wanted)} but values for {sorted(given)}")
+    return _TOKEN.sub(lambda m: str(subs[m.group(1)]), text)
+
+
+def run(spec: dict, body: str, rundir: Path, name: str, timeout: float = tools.DEFAULT_TIMEOUT_S) -> str:
+    """Run a Tcl body in Magic (no graphics) with the kit's startup file; return Magic's stdout.
+
+    The script is written to rundir/<name>.tcl and the output to rundir/<name>.log."""
+    rundir.mkdir(parents=True, exist_ok=True)
+    script = rundir / f"{name}.tcl"
+    script.write_text(_WRAP % (body, FAIL, DONE))
+    rc = magicrc(spec)
+    cp = tools.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name], cwd=rundir,
+                   log=rundir / f"{name}.log", timeout=timeout, stdin="", check=False)
+    out = cp.stdout
+    for line in out.splitlines():
+        if line.startswith(FAIL):
+            raise DrsarError(f"magic {name} failed in {rundir}: {line[len(FAIL):].strip()}")
+    if cp.returncode != 0:
+        raise DrsarError(f"magic {name} exited {cp.returncode} in {rundir} (see {name}.log)")
+    if DONE not in out.splitlines():
+        raise DrsarError(f"magic {name} did not run to its end in {rundir} (no {DONE} line; see {name}.log)")
+    return out
+
+
+def load_gds(gds: Path, cell: str) -> str:
+    """Tcl that reads a GDS and opens its top cell; a missing top cell is a Tcl error."""
+    return render("load_gds.tcl", GDS=tcl_quote(gds.resolve()), CELL=tcl_quote(cell))
+
+
+def default_gds(cell: str) -> Path:
+    return cell_dir(cell) / f"{cell}.gds"
+
+
+def require_gds(gds: Path) -> Path:
+    gds = Path(gds)
+    if not gds.is_file():
+        raise DrsarError(f"GDS not found: {gds} (run `drsar gds <cell>` first)")
+    return gds.resolve()
+
+
+def step_dir(cell: str, step: str) -> Path:
+    d = cell_dir(cell) / step
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def write_json(path: Path, data: dict) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=2, sort_keys=False) + "\n")
+    return path
+
+
+def read_json(path: Path, keys: tuple[str, ...] = ()) -> dict:
+    """A step's JSON hand-over; a missing file, bad JSON or a missing key is a DrsarError."""
+    if not path.is_file():
+        raise DrsarError(f"{path} is missing (run the step that writes it)")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as exc:
+        raise DrsarError(f"{path} is not valid JSON: {exc}") from exc
+    if not isinstance(data, dict):
+        raise DrsarError(f"{path} does not hold a JSON object")
+    for k in keys:
+        if k not in data:
+            raise DrsarError(f"{path} has no '{k}'")
+    return data
+
+
+def subckt_ports(text: str, cell: str, what: str) -> list[str]:
+    """The port list of `.subckt <cell> ...` (with + continuation lines) exactly as written in the file."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = words[2:]
+            j = i + 1
+            while j < len(lines) and lines[j].lstrip().startswith("+"):
+                ports += lines[j].lstrip()[1:].split()
+                j += 1
+            return [p for p in ports if "=" not in p]
+    raise DrsarError(f"{what}: no '.subckt {cell}' line")
+
+
+def rel(path: Path) -> str:
+    """A path for the JSON hand-over: relative to the checkout when inside it, else as given."""
+    from ..paths import repo_root
+    p = Path(path).resolve()
+    try:
+        return str(p.relative_to(repo_root()))
+    except ValueError:
+        return str(p)
+
+
+def fresh(*paths: Path) -> None:
+    """Remove a step's old outputs so that a stale report can never be read as this run's."""
+    for p in paths:
+        if p.is_file() or p.is_symlink():
+            p.unlink()

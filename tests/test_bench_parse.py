@@ -1,0 +1,318 @@
+"""Strict parsing of ngspice's output: a failed, missing, repeated, garbled or non-finite measurement, a truncated
+log, a crash, a missing tool or a missing netlist is a DrsarError, never a zero or a pass.
+
+tests/cases/bench_tran_tt_ngspice_log.txt and bench_mc_tt_ngspice_log.txt are ngspice 45 logs of comp4's
+bench 1 and of Monte Carlo sample (11, 0) at tt, written by `drsar bench comp4 --mc 30 --seed 11`.
+The tests through drsar.bench.run.main put a stand-in `ngspice` first on PATH that prints one of those logs (or
+a damaged copy), so they run without simulating."""
+from __future__ import annotations
+
+import json
+import os
+import stat
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from drsar import spec as specmod
+from drsar.bench import decks, raw, run
+from drsar.errors import DrsarError
+
+CASES = Path(__file__).parent / "cases"
+TRAN_LOG = CASES / "bench_tran_tt_ngspice_log.txt"
+MC_LOG = CASES / "bench_mc_tt_ngspice_log.txt"
+CELL = "comp4"
+
+
+@pytest.fixture(scope="module")
+def spec() -> dict:
+    return specmod.load()
+
+
+@pytest.fixture(scope="module")
+def names(spec) -> list[str]:
+    return decks.tran_measures(spec, CELL)
+
+
+# ------------------------------------------------------------------------------------------ .meas parsing
+def test_good_log_parses(names):
+    m = run.parse_meas(TRAN_LOG.read_text(), names)
+    assert set(m) == set(names)
+    assert 0.3e-9 < m["tdec_p0"] < 1e-9 and m["qvdd_p0"] < 0
+
+
+def test_truncated_log_fails(names):
+    text = TRAN_LOG.read_text()
+    cut = text[:text.index("tdec_n1")]
+    with pytest.raises(DrsarError, match="tdec_n1.*missing"):
+        run.parse_meas(cut, names)
+
+
+def test_empty_log_fails(names):
+    with pytest.raises(DrsarError, match="missing"):
+        run.parse_meas("", names)
+
+
+def test_failed_meas_line_fails(names):
+    text = TRAN_LOG.read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith("trst_p0"))
+    failed = text.replace(line, "Error: measure  trst_p0  trig(TRIG) : out of interval\n"
+                                " .meas tran trst_p0 trig v(clk_p0) val=0.9 fall=1 td=1.1e-08 targ v(ready_p0) "
+                                "val=0.9 fall=1 td=1.1e-08 failed!")
+    with pytest.raises(DrsarError, match="trst_p0.*failed"):
+        run.parse_meas(failed, names)
+    with pytest.raises(DrsarError, match="trst_p0"):
+        run.parse_meas(text.replace(line, "trst_p0             =  failed"), names)
+
+
+@pytest.mark.parametrize("value", ["nan", "NaN", "inf", "-inf", "5.2x-10", "", "1.2e"])
+def test_non_numbers_fail(names, value):
+    text = TRAN_LOG.read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith("qclk_n1"))
+    with pytest.raises(DrsarError, match="qclk_n1"):
+        run.parse_meas(text.replace(line, f"qclk_n1             =  {value} from= 1e-9 to= 2e-9"), names)
+
+
+def test_repeated_meas_fails(names):
+    text = TRAN_LOG.read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith("voutp_p0"))
+    with pytest.raises(DrsarError, match="voutp_p0.*2 times"):
+        run.parse_meas(text.replace(line, line + "\n" + line), names)
+
+
+# ------------------------------------------------------------------------------------------ bisection parsing
+def _bisect(log: str) -> dict:
+    return run.parse_bisect(log, decks.MC_STEPS, decks.MC_BRACKET, 1.8)
+
+
+def test_good_bisection_parses():
+    r = _bisect(MC_LOG.read_text())
+    lo, hi = r["interval"]
+    assert lo < r["offset"] < hi and hi - lo < 1.1 * 2 * decks.MC_BRACKET / 2 ** decks.MC_STEPS
+    assert abs(r["offset"]) < decks.MC_BRACKET
+
+
+def test_truncated_bisection_fails():
+    text = MC_LOG.read_text()
+    cut = text[:text.index("DRSAR_BISECT 9 ")]
+    with pytest.raises(DrsarError, match="bisection steps"):
+        _bisect(cut)
+    no_done = "\n".join(ln for ln in text.splitlines() if not ln.startswith("DRSAR_DONE"))
+    with pytest.raises(DrsarError, match="DRSAR_DONE"):
+        _bisect(no_done)
+
+
+def test_bisection_that_does_not_follow_fails():
+    text = MC_LOG.read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith("DRSAR_BISECT 3 "))
+    tok = line.split()
+    tok[2] = "0.1"
+    with pytest.raises(DrsarError, match="out of order"):
+        _bisect(text.replace(line, " ".join(tok)))
+    done = next(ln for ln in text.splitlines() if ln.startswith("DRSAR_DONE"))
+    with pytest.raises(DrsarError, match="final interval"):
+        _bisect(text.replace(done, "DRSAR_DONE -0.1 0.1"))
+
+
+def _synthetic(decide) -> str:
+    lo, hi = -decks.MC_BRACKET, decks.MC_BRACKET
+    out = []
+    for k in range(decks.MC_STEPS):
+        mid = (lo + hi) / 2
+        vop, von = decide(mid)
+        out.append(f"DRSAR_BISECT {k} {mid:.10g} {vop} {von}")
+        if vop > von:
+            hi = mid
+        else:
+            lo = mid
+    out.append(f"DRSAR_DONE {lo:.10g} {hi:.10g}")
+    return "\n".join(out) + "\n"
+
+
+def test_synthetic_trip_point_is_found():
+    r = _bisect(_synthetic(lambda v: (1.8, 0.0) if v > 0.0123 else (0.0, 1.8)))
+    assert r["offset"] == pytest.approx(0.0123, abs=2e-5)
+
+
+def test_undecided_comparator_fails():
+    with pytest.raises(DrsarError, match="undecided"):
+        _bisect(_synthetic(lambda v: (0.9, 0.9)))
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_offset_outside_the_bracket_fails(high):
+    with pytest.raises(DrsarError, match="outside the search bracket"):
+        _bisect(_synthetic(lambda v: (1.8, 0.0) if high else (0.0, 1.8)))
+
+
+# ------------------------------------------------------------------------------------------ raw files
+def _raw(path: Path, names=("time", "v(a)"), rows=None, flags="real", npts=None) -> Path:
+    rows = np.array(rows if rows is not None else [[0.0, 0.0], [1e-9, 1.0], [2e-9, 0.0]], dtype="<f8")
+    hdr = ["Title: test", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
+           f"No. Variables: {len(names)}", f"No. Points: {npts if npts is not None else len(rows)}", "Variables:"]
+    hdr += [f"\t{i}\t{n}\t{'time' if i == 0 else 'voltage'}" for i, n in enumerate(names)]
+    path.write_bytes(("\n".join(hdr) + "\nBinary:\n").encode() + rows.tobytes())
+    return path
+
+
+def test_raw_reads_and_crosses(tmp_path):
+    w = raw.read(_raw(tmp_path / "a.raw"))
+    assert list(w) == ["time", "v(a)"]
+    assert raw.crossings(w["time"], w["v(a)"], 0.5, True) == pytest.approx([0.5e-9])
+    assert raw.crossings(w["time"], w["v(a)"], 0.5, False) == pytest.approx([1.5e-9])
+
+
+def test_raw_damage_fails(tmp_path):
+    good = _raw(tmp_path / "g.raw").read_bytes()
+    (tmp_path / "t.raw").write_bytes(good[:-5])
+    with pytest.raises(DrsarError, match="bytes"):
+        raw.read(tmp_path / "t.raw")
+    (tmp_path / "h.raw").write_bytes(good.replace(b"Binary:\n", b"Binary\n"))
+    with pytest.raises(DrsarError, match="Binary"):
+        raw.read(tmp_path / "h.raw")
+    with pytest.raises(DrsarError, match="missing"):
+        raw.read(tmp_path / "none.raw")
+    with pytest.raises(DrsarError, match="not finite"):
+        raw.read(_raw(tmp_path / "n.raw", rows=[[0.0, 0.0], [1e-9, float("nan")]]))
+    with pytest.raises(DrsarError, match="complex|real"):
+        raw.read(_raw(tmp_path / "c.raw", flags="complex"))
+    with pytest.raises(DrsarError, match="bytes"):
+        raw.read(_raw(tmp_path / "p.raw", npts=4))
+    with pytest.raises(DrsarError, match="axis"):
+        raw.read(_raw(tmp_path / "x.raw", names=("frequency", "v(a)")))
+
+
+# ------------------------------------------------------------------------------------------ through main()
+@pytest.fixture()
+def fake_ngspice(tmp_path, monkeypatch):
+    """A stand-in ngspice first on PATH: prints the log named by the test for the deck's kind, exits with the
+    code the test sets."""
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    script = bindir / "ngspice"
+    script.write_text(f"#!{sys.executable}\n"
+                      "import os, sys\n"
+                      "deck = open(sys.argv[-1]).read()\n"
+                      "kind = 'MC' if 'DRSAR_BISECT' in deck else 'TRAN'\n"
+                      "sys.stdout.write(open(os.environ['FAKE_NGSPICE_' + kind]).read())\n"
+                      "sys.exit(int(os.environ.get('FAKE_NGSPICE_RC', '0')))\n")
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("DRSAR_BUILD", str(tmp_path / "build"))
+    monkeypatch.setenv("FAKE_NGSPICE_TRAN", str(TRAN_LOG))
+    monkeypatch.setenv("FAKE_NGSPICE_MC", str(MC_LOG))
+    return tmp_path
+
+
+def test_main_writes_the_contract_json(spec, fake_ngspice):
+    assert run.main(spec, CELL, corners=["tt", "ss"], mc=3, seed=11, jobs=2) == 0
+    data = json.loads((fake_ngspice / "build" / CELL / "bench" / "schematic.json").read_text())
+    for key in ("cell", "view", "command", "commit", "netlist", "corners"):
+        assert key in data
+    assert data["view"] == "schematic" and data["command"] == "drsar bench comp4 --corner tt --corner ss --mc 3 --seed 11"
+    assert set(data["corners"]) == {"tt", "ss"}
+    tt = data["corners"]["tt"]
+    for key in ("energy", "t_decision", "t_reset", "offset_sigma", "offset_sigma_ci95", "offset_mean", "mc_n",
+                "mc_seed", "sense_ok", "detail"):
+        assert key in tt, key
+    assert tt["mc_n"] == 3 and tt["mc_seed"] == 11
+    assert tt["t_decision"] == max(tt["detail"]["t_decision_pos"], tt["detail"]["t_decision_neg"])
+    assert [s["ngspice_seed"] for s in tt["detail"]["mc"]["samples"]] == [decks.mc_seed(11, i) for i in range(3)]
+    # a rerun of one corner without --mc keeps the other corner and this corner's Monte Carlo figures
+    assert run.main(spec, CELL, corners=["ss"], jobs=1) == 0
+    again = json.loads((fake_ngspice / "build" / CELL / "bench" / "schematic.json").read_text())
+    assert set(again["corners"]) == {"tt", "ss"}
+    assert again["corners"]["ss"]["offset_sigma"] == data["corners"]["ss"]["offset_sigma"]
+    assert again["corners"]["ss"]["detail"]["command"] == "drsar bench comp4 --corner ss"
+    assert again["corners"]["ss"]["detail"]["mc"]["command"].endswith("--mc 3 --seed 11")
+
+
+def test_main_without_mc_has_no_offset_keys(spec, fake_ngspice):
+    assert run.main(spec, CELL, corners=["ff"], jobs=1) == 0
+    ff = json.loads((fake_ngspice / "build" / CELL / "bench" / "schematic.json").read_text())["corners"]["ff"]
+    assert not any(k.startswith("offset") or k.startswith("mc_") for k in ff)
+
+
+def test_main_fails_on_truncated_output(spec, fake_ngspice, monkeypatch):
+    text = TRAN_LOG.read_text()
+    cut = fake_ngspice / "cut.txt"
+    cut.write_text(text[:len(text) // 2])
+    monkeypatch.setenv("FAKE_NGSPICE_TRAN", str(cut))
+    with pytest.raises(DrsarError, match="missing"):
+        run.main(spec, CELL, corners=["tt"], jobs=1)
+    assert not (fake_ngspice / "build" / CELL / "bench" / "schematic.json").exists()
+
+
+def test_main_fails_on_empty_output(spec, fake_ngspice, monkeypatch):
+    empty = fake_ngspice / "empty.txt"
+    empty.write_text("")
+    monkeypatch.setenv("FAKE_NGSPICE_MC", str(empty))
+    with pytest.raises(DrsarError, match="no output"):
+        run.main(spec, CELL, corners=["tt"], mc=2, jobs=2)
+
+
+def test_main_fails_on_a_crash(spec, fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_NGSPICE_RC", "1")
+    with pytest.raises(DrsarError, match="exited 1"):
+        run.main(spec, CELL, corners=["tt"], jobs=1)
+
+
+def test_main_fails_without_ngspice(spec, tmp_path, monkeypatch):
+    empty = tmp_path / "nothing"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    monkeypatch.setenv("DRSAR_BUILD", str(tmp_path / "build"))
+    with pytest.raises(DrsarError, match="ngspice"):
+        run.main(spec, CELL, corners=["tt"], jobs=1)
+
+
+def test_extracted_without_pex_netlist_fails(spec, fake_ngspice):
+    with pytest.raises(DrsarError, match="make pex"):
+        run.main(spec, CELL, corners=["tt"], extracted=True, jobs=1)
+
+
+def test_extracted_with_other_port_order_fails(spec, fake_ngspice):
+    from drsar import netlist
+    ref = netlist.render_cell(CELL)
+    pex = fake_ngspice / "build" / CELL / "pex"
+    pex.mkdir(parents=True)
+    (pex / f"{CELL}_pex.spice").write_text(ref.replace(".subckt comp4 VDD VSS CLK INP INN",
+                                                       ".subckt comp4 VDD VSS CLK INN INP"))
+    with pytest.raises(DrsarError, match="ports"):
+        run.main(spec, CELL, corners=["tt"], extracted=True, jobs=1)
+    (pex / f"{CELL}_pex.spice").write_text(ref.replace(".subckt comp4 VDD VSS CLK INP INN OUTP OUTN READY",
+                                                       ".subckt comp4 VDD VSS CLK INP INN\n+ OUTP OUTN READY"))
+    assert run.main(spec, CELL, corners=["tt"], extracted=True, jobs=1) == 0
+    data = json.loads((fake_ngspice / "build" / CELL / "bench" / "extracted.json").read_text())
+    assert data["view"] == "extracted" and data["netlist"].endswith("comp4_pex.spice")
+
+
+@pytest.mark.parametrize("mc", [1, -2])
+def test_bad_sample_count(spec, fake_ngspice, mc):
+    with pytest.raises(DrsarError, match="--mc"):
+        run.main(spec, CELL, corners=["tt"], mc=mc, jobs=1)
+
+
+def test_unknown_corner(spec, fake_ngspice):
+    with pytest.raises(DrsarError, match="unknown corner"):
+        run.main(spec, CELL, corners=["nokit"], jobs=1)
+
+
+@pytest.mark.parametrize("line", [
+    'doAnalyses: TRAN:  Timestep too small; time = 2.29007e-07, timestep = 2.5e-23: trouble with node "einp#branch"',
+    "tran simulation(s) aborted",
+])
+def test_an_aborted_analysis_is_an_error_even_when_meas_lines_follow(tmp_path, monkeypatch, line):
+    """ngspice goes on after an aborted tran and its later `meas` lines read the partial data: never a figure."""
+    from drsar.bench import run as benchrun
+
+    def fake_run(cmd, cwd, log=None, **kw):
+        log.write_text(f"{line}\nxhigh               =  -3.895040e-02\nDRSAR_RAMP_DONE\n")
+
+    monkeypatch.setattr(benchrun.tools, "run", fake_run)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n")
+    with pytest.raises(DrsarError, match="stopped an analysis"):
+        benchrun.ngspice(tmp_path, deck)

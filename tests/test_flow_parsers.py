@@ -1,0 +1,380 @@
+"""Parsers of the sign-off flow (drsar.flow): each report, garbled, truncated or missing, must fail with a clear
+message (DrsarError), never read as zero errors or a match. Fast: no tool runs here (see test_flow_gates.py)."""
+from __future__ import annotations
+
+import json
+import subprocess
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from drsar.errors import DrsarError
+from drsar.flow import drc, guardring, lvs, magic, pex
+
+CASES = Path(__file__).parent / "cases"
+
+
+def case(name: str) -> str:
+    return (CASES / name).read_text()
+
+
+# ------------------------------------------------------------------------------------------------ Magic DRC
+def test_magic_count_parsed():
+    assert drc.parse_magic_count(case("flow_magic_drc_count_errors.txt")) == 2
+    assert drc.parse_magic_count("x\nDRSAR_COUNT_BEGIN\nTotal DRC errors found: 0\nDRSAR_COUNT_END\n") == 0
+
+
+@pytest.mark.parametrize("text, why", [
+    ("No errors found.\n", "no count section"),
+    ("DRSAR_COUNT_BEGIN\nTotal DRC errors found: 3\n", "no count section"),          # truncated
+    ("DRSAR_COUNT_BEGIN\nDRSAR_COUNT_END\n", "0 'Total DRC errors found' lines"),      # line missing
+    ("DRSAR_COUNT_BEGIN\nTotal DRC errors found: many\nDRSAR_COUNT_END\n", "unparsed line"),
+    ("DRSAR_COUNT_BEGIN\nTotal DRC errors found: 0\nSegmentation fault\nDRSAR_COUNT_END\n", "unparsed line"),
+    ("DRSAR_COUNT_BEGIN\nTotal DRC errors found: 0\nTotal DRC errors found: 0\nDRSAR_COUNT_END\n", "2 'Total"),
+])
+def test_magic_count_garbled_fails(text, why):
+    with pytest.raises(DrsarError, match=why):
+        drc.parse_magic_count(text)
+
+
+def test_magic_listall_parsed():
+    boxes, rules = drc.parse_listall(case("flow_magic_listall_errors.txt"))
+    assert boxes == 6 and rules == {"Metal1 spacing < 0.14um (met1.2)": 6}
+    assert drc.parse_listall("END\n") == (0, {})
+
+
+@pytest.mark.parametrize("cut", ["truncated", "garbled", "count", "empty", "after-end", "bad-box"])
+def test_magic_listall_garbled_fails(cut):
+    text = case("flow_magic_listall_errors.txt")
+    if cut == "truncated":
+        text = text.replace("END\n", "")
+    elif cut == "garbled":
+        text = text.replace("BOX\t232 202 240 214", "B0X 232 202 240 214")
+    elif cut == "count":
+        text = text.replace("RULE\t6", "RULE\t7")
+    elif cut == "empty":
+        text = ""
+    elif cut == "after-end":
+        text += "BOX\t1 2 3 4\n"
+    else:
+        text = text.replace("BOX\t232 202 240 214", "BOX\t232 202 240")
+    with pytest.raises(DrsarError):
+        drc.parse_listall(text)
+
+
+@pytest.mark.parametrize("count, areas", [(2, 6), (6, 2), (0, 1), (1, 0)])
+def test_magic_errors_is_the_greater_of_count_and_listall(monkeypatch, tmp_path, count, areas):
+    """Magic's `drc count` and `drc listall` can disagree: the reported figure is the greater, in both orders."""
+    def fake_run(spec, body, rundir, name, timeout=0):
+        lines = "".join(f"BOX\t{i} 0 {i + 1} 1\n" for i in range(areas))
+        (rundir / "magic_listall.txt").write_text((f"RULE\t{areas}\tsome rule\n" if areas else "") + lines + "END\n")
+        return f"DRSAR_COUNT_BEGIN\nTotal DRC errors found: {count}\nDRSAR_COUNT_END\nDRSAR_DONE\n"
+    monkeypatch.setattr(magic, "run", fake_run)
+    monkeypatch.setattr(magic, "load_gds", lambda gds, cell: "")
+    res = drc.run_magic({}, tmp_path / "x.gds", "x", tmp_path)
+    assert res["errors"] == max(count, areas)
+
+
+# --------------------------------------------------------------------------------------------- KLayout DRC
+def test_lyrdb_counts_items():
+    assert drc.parse_lyrdb(CASES / "flow_klayout_mr_clean_lyrdb.xml", "inv") == (0, {})
+    assert drc.parse_lyrdb(CASES / "flow_klayout_mr_errors_lyrdb.xml", "inv") == (1, {"m1.2": 1})
+
+
+@pytest.mark.parametrize("cut", ["missing", "truncated", "no-items", "not-rdb", "other-cell", "empty"])
+def test_lyrdb_garbled_fails(tmp_path, cut):
+    text = case("flow_klayout_mr_errors_lyrdb.xml")
+    p = tmp_path / "r.lyrdb"
+    cell = "inv"
+    if cut == "truncated":
+        p.write_text(text[: len(text) // 2])
+    elif cut == "no-items":
+        start, end = text.index(" <items>"), text.index("</items>") + len("</items>")
+        p.write_text(text[:start] + text[end:])
+    elif cut == "not-rdb":
+        p.write_text("<html><body>error</body></html>")
+    elif cut == "other-cell":
+        p.write_text(text)
+        cell = "comp4"
+    elif cut == "empty":
+        p.write_text("")
+    with pytest.raises(DrsarError):
+        drc.parse_lyrdb(p, cell)
+
+
+def test_klayout_flags_come_from_the_specification():
+    from drsar import spec as specmod
+    spec = specmod.load()
+    assert drc.klayout_flags(spec) == spec["layout"]["klayout_mr_flags"]
+    for bad in ([], "feol", ["feol", "x; rm"]):
+        with pytest.raises(DrsarError):
+            drc.klayout_flags({"layout": {"klayout_mr_flags": bad}})
+
+
+# ---------------------------------------------------------------------------------------------------- netgen
+def test_netgen_report_clean_matches():
+    rep = lvs.parse_report(case("flow_netgen_ok.out.txt"))
+    assert rep["match"] and not any(rep[k] for k in lvs.BAD_LINES)
+    assert lvs.own_black_boxes(rep["black_box"]) == []
+    js = lvs.parse_json(json.loads(case("flow_netgen_ok.json")), "inv")
+    assert js["properties"] == js["badnets"] == js["badelements"] == 0 and js["pins_equal"]
+
+
+@pytest.mark.parametrize("kind, flag", [("w", "property_errors"), ("short", "no_match"), ("pin", "pin_failure")])
+def test_netgen_report_failures_read(kind, flag):
+    rep = lvs.parse_report(case(f"flow_netgen_{kind}.out.txt"))
+    assert rep[flag]
+    js = lvs.parse_json(json.loads(case(f"flow_netgen_{kind}.json")), "inv")
+    if kind == "w":
+        assert rep["match"] and js["properties"] == 1   # netgen says "match uniquely" AND property errors
+    if kind == "short":
+        assert not rep["match"] and js["badnets"] > 0
+    if kind == "pin":
+        assert not rep["match"] and not js["pins_equal"]
+
+
+@pytest.mark.parametrize("cut", ["truncated", "empty", "garbage"])
+def test_netgen_report_garbled_fails(cut):
+    text = case("flow_netgen_ok.out.txt")
+    text = {"truncated": text[: text.index("Final result")], "empty": "", "garbage": "\x00\x01 netgen\n"}[cut]
+    with pytest.raises(DrsarError, match="Final result"):
+        lvs.parse_report(text)
+
+
+@pytest.mark.parametrize("cut", ["truncated", "not-list", "empty-list", "no-top", "no-badnets", "bad-pins"])
+def test_netgen_json_garbled_fails(tmp_path, cut):
+    text = case("flow_netgen_ok.json")
+    data = json.loads(text)
+    p = tmp_path / "lvs.json"
+    if cut == "truncated":
+        p.write_text(text[: len(text) // 2])
+    else:
+        if cut == "not-list":
+            data = {"name": ["inv", "inv"]}
+        elif cut == "empty-list":
+            data = []
+        elif cut == "no-top":
+            data = [e for e in data if "name" not in e]
+        elif cut == "no-badnets":
+            del data[-1]["badnets"]
+        else:
+            data[-1]["pins"] = ["OUT"]
+        p.write_text(json.dumps(data))
+    with pytest.raises(DrsarError):
+        lvs.read_json(p, "inv")
+
+
+def test_netgen_json_missing_fails(tmp_path):
+    with pytest.raises(DrsarError, match="missing"):
+        lvs.read_json(tmp_path / "none.json", "inv")
+
+
+def test_black_boxes_of_own_cells_fail():
+    kit = "Circuit 1 cell sky130_fd_pr__nfet_01v8 and Circuit 2 cell sky130_fd_pr__nfet_01v8 are black boxes."
+    own = "Circuit 1 cell comp4_half and Circuit 2 cell comp4_half are black boxes."
+    assert lvs.own_black_boxes([kit]) == []
+    assert lvs.own_black_boxes([kit, own]) == [own]
+    assert lvs.own_black_boxes(["treated as a black box"]) == ["treated as a black box"]
+
+
+def test_subckt_ports_read_as_written():
+    text = ".subckt comp4 VDD VSS CLK\n+ INP INN\n+ OUTP OUTN READY\nX1 a b c d m w=1\n.ends\n"
+    assert magic.subckt_ports(text, "comp4", "t") == ["VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN", "READY"]
+    with pytest.raises(DrsarError, match="no '.subckt comp4'"):
+        magic.subckt_ports(".subckt other A B\n.ends\n", "comp4", "t")
+
+
+# ----------------------------------------------------------------------------------------------- Magic runs
+def _fake_tool(monkeypatch, stdout: str, rc: int = 0):
+    def fake(cmd, cwd, log=None, timeout=0, stdin=None, check=True, env=None):
+        if log is not None:
+            log.write_text(stdout)
+        return subprocess.CompletedProcess(cmd, rc, stdout, "")
+    monkeypatch.setattr(magic.tools, "run", fake)
+    monkeypatch.setattr(magic, "magicrc", lambda spec: Path("magicrc"))
+
+
+@pytest.mark.parametrize("stdout, rc, why", [
+    ("Loading...\n", 0, "did not run to its end"),                       # crashed or cut short
+    ("DRSAR_ERROR: top cell 'x' is not in y.gds\n", 0, "top cell 'x' is not in"),
+    ("DRSAR_DONE\n", 139, "exited 139"),
+])
+def test_magic_run_failures(monkeypatch, tmp_path, stdout, rc, why):
+    _fake_tool(monkeypatch, stdout, rc)
+    with pytest.raises(DrsarError, match=why):
+        magic.run({}, "puts hello", tmp_path, "t")
+
+
+def test_magic_run_ok(monkeypatch, tmp_path):
+    _fake_tool(monkeypatch, "hello\nDRSAR_DONE\n")
+    assert "hello" in magic.run({}, "puts hello", tmp_path, "t")
+    assert "DRSAR_ERROR" in (tmp_path / "t.tcl").read_text()
+
+
+def test_templates_fill_every_token():
+    with pytest.raises(DrsarError, match="tokens"):
+        magic.render("drc.tcl")
+    with pytest.raises(DrsarError, match="missing"):
+        magic.render("no_such_template.tcl")
+    with pytest.raises(DrsarError):
+        magic.tcl_quote("a}b")
+
+
+# -------------------------------------------------------------------------------------------------- PEX parse
+def test_spice_values():
+    assert pex.spice_value("0.04568f") == pytest.approx(4.568e-17)
+    assert pex.spice_value("1.2e-15") == pytest.approx(1.2e-15)
+    assert pex.spice_value("3p") == pytest.approx(3e-12)
+    assert pex.spice_value("2meg") == pytest.approx(2e6)
+    for bad in ("abc", "1.2q", "", "f1"):
+        with pytest.raises(DrsarError):
+            pex.spice_value(bad)
+
+
+def test_caps_per_net():
+    text = "* x\n.subckt a P Q\nC0 P Q 1f\nC1 P.t0 VSS 2f\nC2 Q.n1 Q 5f\nR0 P P.t0 10\n.ends\n"
+    caps = pex.parse_caps(text, "t")
+    assert pex.per_net(caps) == pytest.approx({"P": 3e-15, "Q": 1e-15, "VSS": 2e-15})
+    assert pex.total(caps) == pytest.approx(8e-15)
+    assert pex.count_elements(text, "R") == 1
+    with pytest.raises(DrsarError, match="unparsed"):
+        pex.parse_caps("C0 P Q\n", "t")
+    with pytest.raises(DrsarError, match="unparsed"):
+        pex.parse_caps("C0 P Q 1.0x\n", "t")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_rc_worst_net_picked_in_both_orders(order):
+    base = {"A": 1.0, "B": 2.0}
+    other = [{"A": 1.005, "B": 2.5}, {"A": 1.5, "B": 2.01}][order]
+    ratio = pex.compare_nets(base, other)
+    worst = pex.worst_deviation(ratio)
+    assert worst == pytest.approx([0.25, 0.5][order])
+    assert pex.compare_nets({"A": 1.0}, {})["A"] == 0.0          # a net lost in RC
+    assert pex.worst_deviation(pex.compare_nets({"A": 1.0}, {"A": 1.0, "Z": 1.0})) == float("inf")
+
+
+def test_res_ext_rewrite_keeps_each_cap_once():
+    """Magic's extresist output of the small test inverter: each rnode carries a share of the net's coupling
+    sum (the double count); the rewrite puts the net's substrate cap on the rnodes and removes it from the node
+    line, so each net's total is its substrate cap plus its coupling caps, once."""
+    ext, res = case("flow_rc_inv_ext.txt"), case("flow_rc_inv_res_ext.txt")
+    new_ext, new_res, rec = pex.rewrite_res_ext(ext, res)
+    assert rec["OUT"]["magic_rnode_sum_aF"] == pytest.approx(rec["OUT"]["coupling_aF"], rel=1e-5)
+    sums: dict[str, float] = {}
+    for line in new_res.splitlines():
+        f = line.split()
+        if f and f[0] == "rnode":
+            net = pex.net_of(f[1].strip('"'))
+            sums[net] = sums.get(net, 0.0) + float(f[3])
+    for net in ("OUT", "IN", "VDD"):
+        assert sums[net] == pytest.approx(rec[net]["substrate_aF"], rel=1e-5)
+    for line in new_ext.splitlines():
+        f = line.split()
+        if f and f[0] == "node":
+            assert f[3] == "0"
+    assert [l for l in new_ext.splitlines() if l.startswith("cap ")] == \
+        [l for l in ext.splitlines() if l.startswith("cap ")]
+
+
+def test_res_ext_rewrite_renames_a_killed_net():
+    ext = ('node "a_1#" 10 100 0 0 p 0 0\nnode "OUT" 10 50 90 90 m1 0 0\ncap "a_1#" "OUT" 40\n')
+    res = ('rnode "a_1#.n0" 0 30 1 1 0\nrnode "a_1#.t0" 0 10 50 50 0\nresist "a_1#.n0" "a_1#.t0" 100\n'
+           'killnode "a_1#"\ndevice msubckt m 0 0 1 1  "a_1#.t0" "x" 2 0 "y" 1 1,1 "z" 1 1,1\n')
+    new_ext, new_res, rec = pex.rewrite_res_ext(ext, res)
+    assert rec["a_1#"]["killed"] and rec["a_1#"]["renamed"]
+    assert "killnode" not in new_res
+    assert 'rnode "a_1#" 0 75 1 1 0' in new_res and 'rnode "a_1#.t0" 0 25 50 50 0' in new_res
+    assert 'resist "a_1#" "a_1#.t0" 100' in new_res
+    assert 'node "a_1#" 10 0 0 0' in new_ext and 'cap "a_1#" "OUT" 40' in new_ext
+
+
+def test_res_ext_rewrite_real_killed_net():
+    """Magic's extresist output of the test inverter with its output net unlabelled: Magic kills the node
+    a_88_0# (and names its subnodes a_88_0.tK), which drops its substrate and coupling caps; the rewrite gives
+    the nearest subnode the net's name back, so the coupling caps of the .ext stay, once."""
+    ext, res = case("flow_rc_killed_ext.txt"), case("flow_rc_killed_res_ext.txt")
+    assert 'killnode "a_88_0#"' in res
+    new_ext, new_res, rec = pex.rewrite_res_ext(ext, res)
+    assert rec["a_88_0#"]["killed"] and rec["a_88_0#"]["renamed"] and rec["a_88_0#"]["subnodes"] == 2
+    assert "killnode" not in new_res and 'rnode "a_88_0#"' in new_res
+    caps = [float(l.split()[3]) for l in new_res.splitlines() if l.startswith('rnode "a_88_0')]
+    assert sum(caps) == pytest.approx(rec["a_88_0#"]["substrate_aF"], rel=1e-5)
+    assert pex.net_of("a_88_0.t1", {"a_88_0#": 1}) == "a_88_0#" and pex.net_of("OUT.n3") == "OUT"
+
+
+@pytest.mark.parametrize("res", ['bogus line\n', 'rnode "x.n0" 0\n', 'rnode x.n0 0 1 2 3 0\n',
+                                 'rnode "nonet.n0" 0 1 2 3 0\n'])
+def test_res_ext_garbled_fails(res):
+    with pytest.raises(DrsarError):
+        pex.rewrite_res_ext('node "x" 1 2 3 4 m1\n', res)
+
+
+# ---------------------------------------------------------------------------------------------- guard ring
+def _ring_lib(path: Path, cut: bool = False, outside: bool = False, order: int = 0) -> Path:
+    """A synthetic layout for the guard-ring check: two device diffusions, a small p-tap ring around one of
+    them and a large ring around both (listed in `order`)."""
+    lib = gdstk.Library()
+    c = lib.new_cell("top")
+    c.add(gdstk.rectangle((0, 0), (1, 1), layer=65, datatype=20), gdstk.rectangle((3, 0), (4, 1), layer=65, datatype=20))
+
+    def ring(x0, y0, x1, y1, w=0.4):
+        outer, inner = gdstk.rectangle((x0, y0), (x1, y1)), gdstk.rectangle((x0 + w, y0 + w), (x1 - w, y1 - w))
+        shapes = gdstk.boolean(outer, inner, "not", layer=65, datatype=44)
+        psdm = gdstk.boolean(gdstk.offset(shapes, 0.125), [], "or", layer=94, datatype=20)
+        return shapes + psdm
+    small = ring(-1, -1, 2, 2)
+    big = ring(-2, -2, 6 if not outside else 3.5, 3)
+    for group in ([small, big] if order == 0 else [big, small]):
+        c.add(*group)
+    if cut:   # one side of the big ring cut through
+        taps = [p for p in c.polygons if (p.layer, p.datatype) == (65, 44)]
+        for p in taps:
+            c.remove(p)
+        c.add(*gdstk.boolean(taps, gdstk.rectangle((5.0, 0.2), (6.5, 0.6)), "not", layer=65, datatype=44))
+    lib.write_gds(str(path))
+    return path
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_guardring_best_ring_in_both_orders(tmp_path, order):
+    res = guardring.check(_ring_lib(tmp_path / "r.gds", order=order), "top")
+    assert res["rings"] == 2 and res["devices"] == 2 and res["enclosed"] == 2 and res["pass"]
+
+
+@pytest.mark.parametrize("kind", ["cut", "outside"])
+def test_guardring_open_or_short_ring_fails(tmp_path, kind):
+    res = guardring.check(_ring_lib(tmp_path / "r.gds", cut=kind == "cut", outside=kind == "outside"), "top")
+    assert not res["pass"] and res["enclosed"] == 1 and res["devices"] == 2
+
+
+def test_guardring_tap_without_psdm_is_no_ring(tmp_path):
+    p = _ring_lib(tmp_path / "r.gds")
+    lib = gdstk.read_gds(str(p))
+    c = lib.cells[0]
+    for q in [q for q in c.polygons if (q.layer, q.datatype) == (94, 20)]:
+        c.remove(q)
+    lib.write_gds(str(p))
+    res = guardring.check(p, "top")
+    assert res["rings"] == 0 and not res["pass"]
+
+
+def test_guardring_missing_gds_or_cell_fails(tmp_path):
+    with pytest.raises(DrsarError, match="not found"):
+        guardring.check(tmp_path / "none.gds", "top")
+    p = _ring_lib(tmp_path / "r.gds")
+    with pytest.raises(DrsarError, match="top cell 'comp4' is not in"):
+        guardring.check(p, "comp4")
+    bad = tmp_path / "bad.gds"
+    bad.write_bytes(b"\x00\x06\x00\x02garbage")
+    with pytest.raises(DrsarError):
+        guardring.check(bad, "top")
+
+
+def test_guardring_no_devices_fails(tmp_path):
+    lib = gdstk.Library()
+    lib.new_cell("top").add(gdstk.rectangle((0, 0), (1, 1), layer=68, datatype=20))
+    lib.write_gds(str(tmp_path / "e.gds"))
+    res = guardring.check(tmp_path / "e.gds", "top")
+    assert not res["pass"] and res["devices"] == 0

@@ -1,0 +1,466 @@
+"""drsar signoff: the spec check. Synthetic result sets (tests/cases/signoff_comp4_clean.json, changed one item
+at a time in code) are judged against spec/drsar.toml: each corner just past a limit fails, just inside passes,
+for a max and a min limit and in each view; each term of the verdict fails alone; worst-corner picking is tested
+on unequal inputs in both orders; missing and garbled inputs fail."""
+from __future__ import annotations
+
+import copy
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from drsar import signoff, spec as specmod
+from drsar.errors import DrsarError
+
+CASES = Path(__file__).parent / "cases"
+CELL = "comp4"
+
+
+@pytest.fixture(scope="module")
+def spec() -> dict:
+    return specmod.load()
+
+
+@pytest.fixture
+def clean() -> dict:
+    data = json.loads((CASES / "signoff_comp4_clean.json").read_text())
+    data.pop("_comment")
+    return data
+
+
+def views(spec):
+    return list(spec["signoff"]["views"])
+
+
+def corners(spec):
+    return list(spec["signoff"]["corners"])
+
+
+def past(limit: float, sense: str) -> float:
+    """The next float past the limit (on the failing side)."""
+    return math.nextafter(limit, math.inf if sense == "max" else -math.inf)
+
+
+def inside(limit: float, sense: str) -> float:
+    return math.nextafter(limit, -math.inf if sense == "max" else math.inf)
+
+
+def with_min_figure(spec: dict, clean: dict, limit: float = 2.0) -> tuple[dict, dict]:
+    """A copy of the spec with a synthetic min-limited figure (comp4 has none) and results that meet it."""
+    s = copy.deepcopy(spec)
+    s["cells"][CELL]["limits"]["swing_syn"] = {"figure": "synthetic min-limited figure (test only)", "sense": "min",
+                                               "limit": limit, "unit": "V", "source": "test"}
+    specmod.validate(s)
+    r = copy.deepcopy(clean)
+    for v in views(s):
+        for i, c in enumerate(corners(s)):
+            r[v]["corners"][c]["swing_syn"] = limit * (1.2 + 0.1 * i)
+    return s, r
+
+
+def test_clean_set_passes(spec, clean):
+    rep = signoff.judge(spec, CELL, clean, [])
+    assert rep["verdict"] == "pass", {t: r["detail"] for t, r in rep["terms"].items()}
+    assert rep["exit"] == 0
+    assert set(rep["terms"]) == set(signoff.term_names(spec)) == {
+        "schematic_figures", "extracted_figures", "magic_drc", "klayout_drc", "lvs", "port_order", "guard_ring"}
+
+
+def test_judged_limits_are_the_specs(spec, clean):
+    rep = signoff.judge(spec, CELL, clean, [])
+    for v in views(spec):
+        figs = rep["views_data"][v]["figures"]
+        assert set(figs) == set(specmod.cell_limits(spec, CELL))
+        for name, r in figs.items():
+            lim = spec["cells"][CELL]["limits"][name]
+            assert (r["limit"], r["sense"], r["unit"]) == (lim["limit"], lim["sense"], lim["unit"])
+            assert set(r["corners"]) == set(spec["signoff"]["corners"])
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+@pytest.mark.parametrize("figure", ["energy", "offset_sigma", "t_decision", "t_reset"])
+def test_max_limit_one_corner_just_past_fails(spec, clean, view, figure):
+    lim = spec["cells"][CELL]["limits"][figure]
+    assert lim["sense"] == "max"
+    for bad in corners(spec):
+        r = copy.deepcopy(clean)
+        r[view]["corners"][bad][figure] = past(lim["limit"], "max")
+        rep = signoff.judge(spec, CELL, r, [])
+        rec = rep["views_data"][view]["figures"][figure]
+        assert rec["verdict"] == "fail"
+        assert [c for c, cr in rec["corners"].items() if cr["verdict"] == "fail"] == [bad]
+        assert rec["worst"]["corner"] == bad
+        assert rep["terms"][f"{view}_figures"]["verdict"] == "fail"
+        other = [t for t, t_rec in rep["terms"].items() if t_rec["verdict"] == "fail"]
+        assert other == [f"{view}_figures"]
+        assert rep["exit"] == 1 and rep["unlisted_misses"] == [f"{view} {figure}"]
+        # just inside, and exactly at the limit: pass
+        for ok in (inside(lim["limit"], "max"), lim["limit"]):
+            r[view]["corners"][bad][figure] = ok
+            rep = signoff.judge(spec, CELL, r, [])
+            assert rep["views_data"][view]["figures"][figure]["verdict"] == "pass"
+            assert rep["exit"] == 0
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+def test_min_limit_one_corner_just_past_fails(spec, clean, view):
+    s, r0 = with_min_figure(spec, clean)
+    assert signoff.judge(s, CELL, r0, [])["verdict"] == "pass"
+    for bad in corners(s):
+        r = copy.deepcopy(r0)
+        r[view]["corners"][bad]["swing_syn"] = past(2.0, "min")
+        rep = signoff.judge(s, CELL, r, [])
+        rec = rep["views_data"][view]["figures"]["swing_syn"]
+        assert rec["verdict"] == "fail"
+        assert [c for c, cr in rec["corners"].items() if cr["verdict"] == "fail"] == [bad]
+        assert rec["worst"]["corner"] == bad and rec["worst"]["margin"] < 0
+        assert rep["exit"] == 1
+        for ok in (inside(2.0, "min"), 2.0):
+            r[view]["corners"][bad]["swing_syn"] = ok
+            rep = signoff.judge(s, CELL, r, [])
+            assert rep["views_data"][view]["figures"]["swing_syn"]["verdict"] == "pass"
+            assert rep["verdict"] == "pass"
+
+
+def test_worst_picks_greatest_for_max_least_for_min_in_both_orders():
+    a = {"tt": 1.0, "ss": 3.0, "ff": 2.0}
+    b = dict(reversed(list(a.items())))
+    for vals in (a, b):
+        assert signoff.worst(vals, "max") == ("ss", 3.0)
+        assert signoff.worst(vals, "min") == ("tt", 1.0)
+    # the same numbers on other corners
+    c = {"tt": 3.0, "ss": 1.0, "ff": 2.0}
+    assert signoff.worst(c, "max") == ("tt", 3.0)
+    assert signoff.worst(c, "min") == ("ss", 1.0)
+
+
+@pytest.mark.parametrize("order", [(0.5e-9, 0.9e-9, 0.7e-9), (0.9e-9, 0.5e-9, 0.7e-9), (0.7e-9, 0.5e-9, 0.9e-9)])
+def test_worst_corner_in_judge_max(spec, clean, order):
+    r = copy.deepcopy(clean)
+    cs = corners(spec)
+    for c, v in zip(cs, order):
+        r["schematic"]["corners"][c]["t_decision"] = v
+    rep = signoff.judge(spec, CELL, r, [])
+    w = rep["views_data"]["schematic"]["figures"]["t_decision"]["worst"]
+    assert w["corner"] == cs[order.index(max(order))] and w["value"] == max(order)
+    assert w["margin"] == pytest.approx(1.0e-9 - max(order))
+
+
+@pytest.mark.parametrize("order", [(2.5, 3.5, 3.0), (3.5, 2.5, 3.0), (3.0, 3.5, 2.5)])
+def test_worst_corner_in_judge_min(spec, clean, order):
+    s, r = with_min_figure(spec, clean)
+    cs = corners(s)
+    for c, v in zip(cs, order):
+        r["extracted"]["corners"][c]["swing_syn"] = v
+    rep = signoff.judge(s, CELL, r, [])
+    w = rep["views_data"]["extracted"]["figures"]["swing_syn"]["worst"]
+    assert w["corner"] == cs[order.index(min(order))] and w["value"] == min(order)
+
+
+# --------------------------------------------------------------------------- each term of the verdict, alone
+def _break(term: str, r: dict, spec: dict) -> None:
+    c0 = corners(spec)[0]
+    if term == "schematic_figures":
+        r["schematic"]["corners"][c0]["energy"] = past(spec["cells"][CELL]["limits"]["energy"]["limit"], "max")
+    elif term == "extracted_figures":
+        r["extracted"]["corners"][c0]["t_reset"] = past(spec["cells"][CELL]["limits"]["t_reset"]["limit"], "max")
+    elif term == "magic_drc":
+        r["drc"]["magic"]["errors"] = 1
+        r["drc"]["pass"] = False
+    elif term == "klayout_drc":
+        r["drc"]["klayout"]["errors"] = 1
+        r["drc"]["pass"] = False
+    elif term == "lvs":
+        r["lvs"]["netgen"]["property_errors"] = True
+        r["lvs"]["pass"] = False
+    elif term == "port_order":
+        ext = r["lvs"]["port_order"]["extracted"]
+        ext[3], ext[4] = ext[4], ext[3]
+        r["lvs"]["port_order"]["ok"] = False
+        r["lvs"]["pass"] = False
+    elif term == "guard_ring":
+        r["guardring"]["enclosed"] = r["guardring"]["devices"] - 1
+        r["guardring"]["pass"] = False
+    else:
+        raise AssertionError(term)
+
+
+TERMS = ["schematic_figures", "extracted_figures", "magic_drc", "klayout_drc", "lvs", "port_order", "guard_ring"]
+
+
+@pytest.mark.parametrize("term", TERMS)
+def test_each_term_fails_alone(spec, clean, term):
+    r = copy.deepcopy(clean)
+    _break(term, r, spec)
+    rep = signoff.judge(spec, CELL, r, [])
+    failing = [t for t, rec in rep["terms"].items() if rec["verdict"] == "fail"]
+    assert failing == [term]
+    assert rep["verdict"] == "fail" and rep["exit"] == 1
+
+
+@pytest.mark.parametrize("term", ["magic_drc", "klayout_drc", "lvs", "port_order", "guard_ring"])
+def test_layout_terms_fail_even_with_every_figure_listed(spec, clean, term):
+    everything = [{"id": f"x{n}", "kind": "figure", "ref": f"cells.{CELL}.limits.{n}"}
+                  for n in specmod.cell_limits(spec, CELL)]
+    r = copy.deepcopy(clean)
+    _break(term, r, spec)
+    rep = signoff.judge(spec, CELL, r, everything)
+    assert rep["exit"] == 1 and rep["layout_failures"] == [term]
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+def test_listed_miss_does_not_fail_exit_but_stays_a_fail(spec, clean, view):
+    r = copy.deepcopy(clean)
+    r[view]["corners"]["ss"]["t_decision"] = 1.2e-9
+    entry = {"id": "t", "kind": "figure", "ref": f"cells.{CELL}.limits.t_decision", "views": [view]}
+    rep = signoff.judge(spec, CELL, r, [entry])
+    assert rep["terms"][f"{view}_figures"]["verdict"] == "fail"
+    assert rep["verdict"] == "fail" and rep["exit"] == 0
+    other = [v for v in views(spec) if v != view][0]
+    rep = signoff.judge(spec, CELL, r, [dict(entry, views=[other])])
+    assert rep["exit"] == 1
+
+
+def test_drc_pass_flag_true_with_errors_fails(spec, clean):
+    r = copy.deepcopy(clean)
+    r["drc"]["klayout"]["errors"] = 4   # pass flag left true: the count decides
+    rep = signoff.judge(spec, CELL, r, [])
+    assert rep["terms"]["klayout_drc"]["verdict"] == "fail"
+
+
+def test_port_order_with_ok_flag_true_but_swapped_fails(spec, clean):
+    r = copy.deepcopy(clean)
+    ext = r["lvs"]["port_order"]["extracted"]
+    ext[0], ext[1] = ext[1], ext[0]
+    rep = signoff.judge(spec, CELL, r, [])
+    assert rep["terms"]["port_order"]["verdict"] == "fail"
+
+
+def test_sense_not_ok_fails_the_transient_figures_of_that_corner(spec, clean):
+    r = copy.deepcopy(clean)
+    r["schematic"]["corners"]["ff"]["sense_ok"] = False
+    rep = signoff.judge(spec, CELL, r, [])
+    assert rep["terms"]["schematic_figures"]["verdict"] == "fail"
+    figs = rep["views_data"]["schematic"]["figures"]
+    for name in ("energy", "t_decision", "t_reset"):
+        cr = figs[name]["corners"]["ff"]
+        assert cr["verdict"] == "fail" and "sense_ok is false" in cr["reason"]
+        assert cr["value"] == clean["schematic"]["corners"]["ff"][name]     # recorded, not judged a pass
+        assert figs[name]["corners"]["tt"]["verdict"] == "pass"
+    assert figs["offset_sigma"]["verdict"] == "pass"     # the Monte Carlo figure has its own bench
+    assert rep["exit"] == 1
+
+
+def test_short_monte_carlo_fails_offset(spec, clean):
+    r = copy.deepcopy(clean)
+    r["extracted"]["corners"]["tt"]["mc_n"] = spec["cells"][CELL]["mc"]["ci_samples"] - 1
+    rep = signoff.judge(spec, CELL, r, [])
+    rec = rep["views_data"]["extracted"]["figures"]["offset_sigma"]
+    assert rec["verdict"] == "fail" and "Monte Carlo" in rec["corners"]["tt"]["reason"]
+
+
+# --------------------------------------------------------------------------- garbled or missing inputs
+GARBLE = [
+    ("schematic", ["corners", "tt", "energy"], None, "missing"),
+    ("schematic", ["corners", "ss", "t_reset"], float("nan"), "not a finite number"),
+    ("extracted", ["corners", "ff", "t_decision"], "0.5n", "not a number"),
+    ("extracted", ["corners", "ss"], None, "missing"),
+    ("extracted", ["corners", "tt", "offset_sigma"], True, "not a number"),
+    ("schematic", ["view"], "extracted", "not 'schematic'"),
+    ("schematic", ["corners", "tt", "sense_ok"], None, "missing"),
+    ("extracted", ["corners", "ss", "sense_ok"], "true", "not true or false"),
+    ("schematic", ["corners", "ff", "mc_n"], None, "missing"),
+    ("drc", ["magic", "errors"], None, "missing"),
+    ("drc", ["klayout", "errors"], "0", "not an error count"),
+    ("drc", ["klayout", "errors"], -1, "not an error count"),
+    ("lvs", ["netgen", "match"], None, "missing"),
+    ("lvs", ["netgen", "pins_ok"], "yes", "not true or false"),
+    ("lvs", ["port_order", "extracted"], None, "missing"),
+    ("guardring", ["rings"], None, "missing"),
+    ("guardring", ["enclosed"], 20.5, "not an error count"),
+    ("guardring", ["cell"], "comp3", "not 'comp4'"),
+]
+
+
+@pytest.mark.parametrize("key,path,value,words", GARBLE)
+def test_garbled_input_fails(spec, clean, key, path, value, words):
+    r = copy.deepcopy(clean)
+    d = r[key]
+    for k in path[:-1]:
+        d = d[k]
+    if value is None:
+        del d[path[-1]]
+    else:
+        d[path[-1]] = value
+    rep = signoff.judge(spec, CELL, r, [])
+    assert rep["verdict"] == "fail" and rep["exit"] == 1
+    details = " ".join(t["detail"] for t in rep["terms"].values())
+    assert words in details
+
+
+@pytest.mark.parametrize("key", ["drc", "lvs", "guardring", "schematic", "extracted"])
+def test_missing_input_fails_its_terms(spec, clean, key):
+    r = copy.deepcopy(clean)
+    del r[key]
+    r["errors"] = {key: f"{key} file is missing"}
+    rep = signoff.judge(spec, CELL, r, [])
+    assert rep["verdict"] == "fail" and rep["exit"] == 1
+    failing = {t for t, rec in rep["terms"].items() if rec["verdict"] == "fail"}
+    expect = {"drc": {"magic_drc", "klayout_drc"}, "lvs": {"lvs", "port_order"}, "guardring": {"guard_ring"},
+              "schematic": {"schematic_figures"}, "extracted": {"extracted_figures"}}[key]
+    assert failing == expect
+    for t in expect:
+        assert "missing" in rep["terms"][t]["detail"]
+
+
+def _write_build(root: Path, clean: dict) -> None:
+    for key, rel in signoff.INPUTS.items():
+        p = root / CELL / rel
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(json.dumps(clean[key]))
+
+
+def test_main_writes_report_and_datasheet(spec, clean, tmp_path, monkeypatch):
+    monkeypatch.setenv("DRSAR_BUILD", str(tmp_path / "build"))
+    _write_build(tmp_path / "build", clean)
+    import gdstk
+    lib = gdstk.Library()
+    lib.new_cell(CELL).add(gdstk.rectangle((0, 0), (20.0, 10.0), layer=68))
+    lib.write_gds(str(tmp_path / "build" / CELL / f"{CELL}.gds"))
+    assert signoff.main(spec, CELL, docs=tmp_path / "docs", unmet=[]) == 0
+    rep = json.loads((tmp_path / "build" / CELL / "signoff.json").read_text())
+    assert rep["verdict"] == "pass" and rep["command"] == "drsar signoff comp4" and rep["commit"]
+    assert set(rep["terms"]) == set(TERMS) and all(t["verdict"] == "pass" for t in rep["terms"].values())
+    for v in views(spec):
+        vd = rep["views_data"][v]
+        assert vd["command"] and vd["commit"]
+        for name, lim in specmod.cell_limits(spec, CELL).items():
+            r = vd["figures"][name]
+            assert r["limit"] == lim["limit"] and r["worst"]["corner"] in corners(spec)
+            for c in corners(spec):
+                assert r["corners"][c]["value"] == clean[v]["corners"][c][name]
+                assert r["corners"][c]["verdict"] == "pass" and r["corners"][c]["margin"] >= 0
+    assert rep["area_mm2"] == pytest.approx(200e-6)
+    md = (tmp_path / "docs" / f"{CELL}.md").read_text()
+    for c in corners(spec):
+        assert f"| {c} |" in md or f" {c} " in md
+    assert "worst corner" in md and "95 % CI" in md and "Reference rows" in md and "60.7 fJ" in md
+    assert "drsar bench comp4 --mc 30 --seed 11 --extracted" in md
+    assert "0.000200 mm2" in md
+    assert str(tmp_path) not in md   # no machine path in the committed datasheet
+
+
+TERMS_OF_INPUT = {"drc": {"magic_drc", "klayout_drc"}, "lvs": {"lvs", "port_order"}, "guardring": {"guard_ring"},
+                  "schematic": {"schematic_figures"}, "extracted": {"extracted_figures"}}
+
+
+@pytest.mark.parametrize("key", sorted(signoff.INPUTS))
+@pytest.mark.parametrize("damage", ["missing", "truncated", "empty", "not an object"])
+def test_main_damaged_file_writes_failing_report_then_errors(spec, clean, tmp_path, monkeypatch, key, damage):
+    monkeypatch.setenv("DRSAR_BUILD", str(tmp_path / "build"))
+    _write_build(tmp_path / "build", clean)
+    p = tmp_path / "build" / CELL / signoff.INPUTS[key]
+    if damage == "missing":
+        p.unlink()
+    elif damage == "truncated":
+        p.write_text(p.read_text()[: len(p.read_text()) // 2])
+    elif damage == "empty":
+        p.write_text("")
+    else:
+        p.write_text("[1, 2]")
+    words = {"missing": "is missing", "not an object": "JSON object"}.get(damage, "not readable JSON")
+    with pytest.raises(DrsarError, match=words):
+        signoff.main(spec, CELL, docs=tmp_path / "docs", unmet=[])
+    rep = json.loads((tmp_path / "build" / CELL / "signoff.json").read_text())
+    assert rep["verdict"] == "fail"
+    failing = {t for t, r in rep["terms"].items() if r["verdict"] == "fail"}
+    assert failing == TERMS_OF_INPUT[key]
+    md = (tmp_path / "docs" / f"{CELL}.md").read_text()
+    assert "area: not measured" in md and signoff.INPUTS[key].split("/")[-1] in md
+
+
+def test_main_truncated_gds_errors(spec, clean, tmp_path, monkeypatch):
+    monkeypatch.setenv("DRSAR_BUILD", str(tmp_path / "build"))
+    _write_build(tmp_path / "build", clean)
+    (tmp_path / "build" / CELL / f"{CELL}.gds").write_bytes(b"\x00\x06\x00\x02\x02")
+    with pytest.raises(DrsarError, match="gds"):
+        signoff.main(spec, CELL, docs=tmp_path / "docs", unmet=[])
+
+
+def test_main_figure_miss_exit_1(spec, clean, tmp_path, monkeypatch):
+    monkeypatch.setenv("DRSAR_BUILD", str(tmp_path / "build"))
+    clean["extracted"]["corners"]["ss"]["t_decision"] = past(1.0e-9, "max")
+    _write_build(tmp_path / "build", clean)
+    assert signoff.main(spec, CELL, docs=tmp_path / "docs", unmet=[]) == 1
+    md = (tmp_path / "docs" / f"{CELL}.md").read_text()
+    assert "(FAIL)" in md and "Misses not on the unmet list: extracted t_decision" in md
+
+
+def test_unknown_cell_is_an_error(spec, clean):
+    with pytest.raises(DrsarError, match="unknown cell"):
+        signoff.judge(spec, "comp9", clean, [])
+
+
+def test_cli_exit_codes(spec, clean, tmp_path):
+    """`drsar signoff comp4` end to end in a folder of its own: 0 on the clean set, 1 on an unlisted miss and on a
+    DRC error, 2 on a missing input."""
+    import os
+    import shutil
+    import subprocess
+    import sys
+    root = tmp_path / "root"
+    (root / "spec").mkdir(parents=True)
+    repo = Path(__file__).resolve().parent.parent
+    for f in ("drsar.toml", "unmet.toml"):
+        shutil.copy(repo / "spec" / f, root / "spec" / f)
+    env = dict(os.environ, DRSAR_ROOT=str(root), DRSAR_BUILD=str(root / "build"))
+
+    def run() -> subprocess.CompletedProcess:
+        return subprocess.run([sys.executable, "-m", "drsar.cli", "signoff", CELL], cwd=root, env=env,
+                              capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+
+    _write_build(root / "build", clean)
+    cp = run()
+    assert cp.returncode == 0, cp.stdout + cp.stderr
+    assert (root / "docs" / f"{CELL}.md").is_file()
+    from drsar import unmet
+    entries = unmet.load(root / "spec" / "unmet.toml")
+    free = [(v, n) for v in views(spec) for n in specmod.cell_limits(spec, CELL)
+            if not signoff.listed(entries, CELL, v, n)]
+    assert free, "every comp4 figure is on the unmet list"
+    view, name = free[0]
+    bad = copy.deepcopy(clean)
+    bad[view]["corners"]["ss"][name] = past(spec["cells"][CELL]["limits"][name]["limit"], "max")
+    _write_build(root / "build", bad)
+    cp = run()
+    assert cp.returncode == 1 and f"{view} {name}" in cp.stdout
+    bad = copy.deepcopy(clean)
+    bad["drc"]["magic"]["errors"] = 2
+    _write_build(root / "build", bad)
+    assert run().returncode == 1
+    (root / "build" / CELL / "guardring" / "guardring.json").unlink()
+    cp = run()
+    assert cp.returncode == 2 and len(cp.stderr.strip().splitlines()) == 1 and "guardring.json" in cp.stderr
+
+
+def test_stale_bench_result_is_not_judged(spec, clean, tmp_path, monkeypatch):
+    """A bench result whose netlist changed after the run (sha256 differs) or is gone fails its view."""
+    import hashlib
+    monkeypatch.setenv("DRSAR_BUILD", str(tmp_path / "build"))
+    net = tmp_path / "dut.spice"
+    net.write_text(".subckt comp4 VDD VSS CLK INP INN OUTP OUTN READY\n.ends\n")
+    clean["extracted"]["netlist"] = str(net)
+    clean["extracted"]["netlist_sha256"] = hashlib.sha256(net.read_bytes()).hexdigest()
+    _write_build(tmp_path / "build", clean)
+    assert signoff.main(spec, CELL, docs=tmp_path / "docs", unmet=[]) == 0
+    assert "its sha256 matches the file now" in (tmp_path / "docs" / f"{CELL}.md").read_text()
+    net.write_text(".subckt comp4 VDD VSS CLK INP INN OUTP OUTN READY\n* changed\n.ends\n")
+    with pytest.raises(DrsarError, match="stale"):
+        signoff.main(spec, CELL, docs=tmp_path / "docs", unmet=[])
+    rep = json.loads((tmp_path / "build" / CELL / "signoff.json").read_text())
+    assert {t for t, r in rep["terms"].items() if r["verdict"] == "fail"} == {"extracted_figures"}
+    net.unlink()
+    with pytest.raises(DrsarError, match="is gone"):
+        signoff.main(spec, CELL, docs=tmp_path / "docs", unmet=[])

@@ -1,0 +1,14 @@
+# Test inputs of the flow parsers (tests/test_flow_parsers.py)
+
+Made by drsar's flow code and the installed tools (Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321) on a small
+test inverter with a p-tap guard ring (drawn with gdstk in a temporary folder; not a product cell). They are the
+tools' own output files, renamed so that .gitignore does not hide them; machine paths are replaced by $PDK_ROOT.
+
+| file | what it is |
+|---|---|
+| flow_magic_drc_count_errors.txt | the count section of Magic's output (tcl/drc.tcl) with a planted metal1 spacing error |
+| flow_magic_listall_errors.txt | the `drc listall why` report written by tcl/drc.tcl for the same layout |
+| flow_klayout_mr_clean_lyrdb.xml, flow_klayout_mr_errors_lyrdb.xml | sky130A_mr.drc reports (rule list shortened to three categories; the clean one is the error one with its items removed) |
+| flow_netgen_{ok,w,short,pin}.out.txt / .json | netgen LVS report and JSON: clean; W just past the tolerance (property error); two nets shorted in the reference; an extra reference pin |
+| flow_rc_inv_ext.txt, flow_rc_inv_res_ext.txt | Magic .ext and extresist .res.ext, every net labelled |
+| flow_rc_killed_ext.txt, flow_rc_killed_res_ext.txt | the same with the output net unlabelled (Magic kills its node) |
