@@ -83,16 +83,21 @@ def validate(spec: dict) -> dict:
     return spec
 
 
-def load(path: str | Path | None = None) -> dict:
-    p = Path(path) if path else default_path()
+def read_toml(p: Path, what: str, shown: str | None = None) -> dict:
+    """A TOML file as a dict; DrsarError (prefixed with `what`) when it is missing or not valid TOML."""
+    shown = shown or str(p)
     if not p.is_file():
-        raise DrsarError(f"spec: file not found: {p}")
+        raise DrsarError(f"{what}: file not found: {shown}")
     try:
         with p.open("rb") as fh:
-            data = tomllib.load(fh)
+            return tomllib.load(fh)
     except tomllib.TOMLDecodeError as exc:
-        raise DrsarError(f"spec: {p} is not valid TOML: {exc}") from exc
-    return validate(data)
+        raise DrsarError(f"{what}: {shown} is not valid TOML: {exc}") from exc
+
+
+def load(path: str | Path | None = None) -> dict:
+    p = Path(path) if path else default_path()
+    return validate(read_toml(p, "spec"))
 
 
 def corner(spec: dict, name: str) -> dict:

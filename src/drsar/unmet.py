@@ -14,10 +14,10 @@ from __future__ import annotations
 
 import json
 import math
-import tomllib
 from pathlib import Path
 from typing import Any
 
+from . import spec as specmod
 from .errors import DrsarError
 from .paths import build_dir, repo_root
 
@@ -52,13 +52,7 @@ def resolve(spec: dict, ref: str) -> Any:
 def load(path: str | Path | None = None) -> list[dict]:
     """The entries of the unmet list, each checked for its keys; DrsarError names the first bad entry."""
     p = Path(path) if path else default_path()
-    if not p.is_file():
-        raise DrsarError(f"unmet list: file not found: {p.name} (expected spec/unmet.toml)")
-    try:
-        with p.open("rb") as fh:
-            data = tomllib.load(fh)
-    except tomllib.TOMLDecodeError as exc:
-        raise DrsarError(f"unmet list: {p.name} is not valid TOML: {exc}") from exc
+    data = specmod.read_toml(p, "unmet list", p.name)
     entries = data.get("unmet")
     if not isinstance(entries, list) or not entries:
         raise DrsarError(f"unmet list: {p.name} has no [[unmet]] entries")
