@@ -8,6 +8,16 @@ Built so far: comparator 4 (`comp4`), the StrongARM comparator that resolves bit
 layout to sign-off after extraction. The rest of the converter is not built yet: it is on the unmet list
 (`drsar unmet`, below).
 
+## Status
+
+comp4 meets its four limits at tt, ss and ff, on the schematic and on the C-only extracted netlist; it is clean
+in Magic and KLayout DRC, matches in LVS with pins and sizes, and its guard-ring check passes. Worst corners, from
+`make` (`drsar bench comp4 --mc 30 --seed 11` with and without `--extracted`, then `drsar signoff comp4`) at commit
+3c36a6019087, all extracted: energy 135.4 fJ at ff (limit <= 140 fJ), decision time 0.946 ns at ss (<= 1.0 ns),
+reset time 0.151 ns at ss (<= 0.3 ns), offset sigma 25.6 mV at ss (<= 46.1 mV, 30 samples, seed 11). The
+margins on energy and decision time are small (3 % and 5 %). Every figure with its corner, view and Monte Carlo
+statistics is in the datasheet docs/comp4.md. Everything else of the converter is on the unmet list.
+
 ## Set-up on a fresh machine
 
 ```

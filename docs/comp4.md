@@ -1,6 +1,6 @@
 # comp4: datasheet
 
-Written by `drsar signoff comp4` at commit fe5c4c40c125+dirty from the files under build/comp4/ (listed below). The figures were made by the commands named with each view. Limits are the specification's (spec/drsar.toml, [cells.comp4.limits]); a limit is never revised.
+Written by `drsar signoff comp4` at commit 3c36a6019087 from the files under build/comp4/ (listed below). The figures were made by the commands named with each view. Limits are the specification's (spec/drsar.toml, [cells.comp4.limits]); a limit is never revised.
 
 Function: OUTP high when INP > INN; READY rises when a decision is out (CLK high), falls on reset (CLK low). Ports, in order: VDD VSS CLK INP INN OUTP OUTN READY.
 
@@ -22,7 +22,7 @@ Bench conditions (spec [cells.comp4.conditions]): vcm 0.9 V, cload 5 fF, fclk 25
 
 ## Schematic figures
 
-Made by `drsar bench comp4 --mc 30 --seed 11` at commit fe5c4c40c125+dirty (netlist build/comp4/netlist/comp4.spice; its sha256 matches the file now).
+Made by `drsar bench comp4 --mc 30 --seed 11` at commit 3c36a6019087 (netlist build/comp4/netlist/comp4.spice; its sha256 matches the file now).
 
 | figure | tt | ss | ff | worst corner | limit | margin | verdict |
 |---|---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ Monte Carlo (schematic, mismatch models): offset before trim
 
 ## Extracted figures
 
-Made by `drsar bench comp4 --mc 30 --seed 11 --extracted` at commit fe5c4c40c125+dirty (netlist build/comp4/pex/comp4_pex.spice; its sha256 matches the file now).
+Made by `drsar bench comp4 --mc 30 --seed 11 --extracted` at commit 3c36a6019087 (netlist build/comp4/pex/comp4_pex.spice; its sha256 matches the file now).
 
 | figure | tt | ss | ff | worst corner | limit | margin | verdict |
 |---|---|---|---|---|---|---|---|
