@@ -7,7 +7,6 @@ in the reference .subckt line would still match: the reference and extracted .su
 as written (before any tool reorders them)."""
 from __future__ import annotations
 
-import json
 import re
 from pathlib import Path
 
@@ -102,13 +101,7 @@ def parse_json(data: object, cell: str) -> dict:
 
 
 def read_json(path: Path, cell: str) -> dict:
-    if not path.is_file():
-        raise DrsarError(f"netgen JSON missing: {path}")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as exc:
-        raise DrsarError(f"netgen JSON {path.name} is malformed: {exc}") from exc
-    return parse_json(data, cell)
+    return parse_json(magic.load_json(path, "netgen JSON"), cell)
 
 
 def run_netgen(spec: dict, ext: Path, ref: Path, cell: str, rundir: Path) -> tuple[Path, Path, str]:

@@ -5,6 +5,7 @@ from __future__ import annotations
 import json
 import re
 from pathlib import Path
+from typing import Any
 
 from .. import tools
 from ..errors import DrsarError
@@ -106,14 +107,19 @@ def write_json(path: Path, data: dict) -> Path:
     return path
 
 
+def load_json(path: Path, what: str, missing_hint: str = "") -> Any:
+    """A JSON file's content; a missing file or bad JSON is a DrsarError naming `what`."""
+    if not path.is_file():
+        raise DrsarError(f"{what} missing: {path}{missing_hint}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as exc:
+        raise DrsarError(f"{what} {path.name} is malformed: {exc}") from exc
+
+
 def read_json(path: Path, keys: tuple[str, ...] = ()) -> dict:
     """A step's JSON hand-over; a missing file, bad JSON or a missing key is a DrsarError."""
-    if not path.is_file():
-        raise DrsarError(f"{path} is missing (run the step that writes it)")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as exc:
-        raise DrsarError(f"{path} is not valid JSON: {exc}") from exc
+    data = load_json(path, "step JSON", " (run the step that writes it)")
     if not isinstance(data, dict):
         raise DrsarError(f"{path} does not hold a JSON object")
     for k in keys:

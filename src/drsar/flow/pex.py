@@ -102,12 +102,17 @@ def total(caps: list[tuple[str, str, float]]) -> float:
     return sum(c for _, _, c in caps)
 
 
+def flat_script(gds: Path, cell: str, template: str, **tokens: str) -> str:
+    """Load the GDS, flatten the top cell in place (tcl/flatten.tcl), then run one extraction template."""
+    return "\n".join((magic.load_gds(gds, cell), magic.render("flatten.tcl", CELL=magic.tcl_quote(cell)),
+                      magic.render(template, **tokens)))
+
+
 # --------------------------------------------------------------------------------------------------- C-only
 def extract_c(spec: dict, gds: Path, cell: str, rundir: Path, out: Path) -> Path:
     out = out.resolve()
     magic.fresh(out)
-    body = magic.load_gds(gds, cell) + "\n" + magic.render("pex_c.tcl", CELL=magic.tcl_quote(cell),
-                                                           SPICE=magic.tcl_quote(out))
+    body = flat_script(gds, cell, "pex_c.tcl", SPICE=magic.tcl_quote(out))
     magic.run(spec, body, rundir, "magic_pex_c")
     return out
 
@@ -221,8 +226,7 @@ def rc_extraction(spec: dict, gds: Path, cell: str, rundir: Path) -> dict:
     rc = (rundir / f"{cell}_rc.spice").resolve()
     ext, res = rundir / f"{cell}.ext", rundir / f"{cell}.res.ext"
     magic.fresh(c_same, rc_raw, rc, ext, res)
-    body = magic.load_gds(gds, cell) + "\n" + magic.render(
-        "pex_rc1.tcl", CELL=magic.tcl_quote(cell), C_SAME=magic.tcl_quote(c_same), RC_RAW=magic.tcl_quote(rc_raw))
+    body = flat_script(gds, cell, "pex_rc1.tcl", C_SAME=magic.tcl_quote(c_same), RC_RAW=magic.tcl_quote(rc_raw))
     magic.run(spec, body, rundir, "magic_pex_rc1")
     for p in (c_same, rc_raw, ext, res):
         if not p.is_file():
@@ -232,8 +236,7 @@ def rc_extraction(spec: dict, gds: Path, cell: str, rundir: Path) -> dict:
     new_ext, new_res, record = rewrite_res_ext(ext.read_text(), res.read_text())
     ext.write_text(new_ext)
     res.write_text(new_res)
-    body = magic.load_gds(gds, cell) + "\n" + magic.render("pex_rc2.tcl", CELL=magic.tcl_quote(cell),
-                                                           RC=magic.tcl_quote(rc))
+    body = flat_script(gds, cell, "pex_rc2.tcl", RC=magic.tcl_quote(rc))
     magic.run(spec, body, rundir, "magic_pex_rc2")
     base_caps = parse_caps(c_same.read_text(), c_same.name)
     raw_text, rc_text = rc_raw.read_text(), rc.read_text()

@@ -1,10 +1,4 @@
-# C-only parasitic extraction with coupling capacitance, on a flattened copy renamed to the top cell's name
-# (the subcircuit keeps the cell's name and its ports in their text order). No resistance.
-flatten drsar_pex_flat
-load drsar_pex_flat
-cellname delete @CELL@
-cellname rename drsar_pex_flat @CELL@
-select top cell
+# C-only parasitic extraction with coupling capacitance, after flatten.tcl. No resistance.
 extract do local
 extract do capacitance
 extract do coupling

@@ -1,12 +1,7 @@
-# RC extraction, part 1 (flattened first, else resistor networks hang off unconnected): extract with
+# RC extraction, part 1 (after flatten.tcl): extract with
 # resistance, write the C-only netlist of these same options (the baseline for the per-net C comparison),
 # run extresist, and write the RC netlist as Magic makes it. drsar.flow.pex then rewrites the .res.ext and
 # .ext (see pex.rewrite_res_ext) and part 2 writes the corrected RC netlist from them.
-flatten drsar_pex_flat
-load drsar_pex_flat
-cellname delete @CELL@
-cellname rename drsar_pex_flat @CELL@
-select top cell
 extract do local
 extract do capacitance
 extract do coupling

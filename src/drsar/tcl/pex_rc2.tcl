@@ -1,10 +1,5 @@
 # RC extraction, part 2: write the RC netlist from the rewritten .ext and .res.ext of part 1 (no new
 # extraction: ext2spice reads the files in the run folder).
-flatten drsar_pex_flat
-load drsar_pex_flat
-cellname delete @CELL@
-cellname rename drsar_pex_flat @CELL@
-select top cell
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice extresist on
