@@ -1,4 +1,5 @@
-# drsar: `make` signs off every built cell (now comp4); `make test` runs the test suite (which runs `make` first).
+# drsar: `make` signs off every built cell (now comp4) and runs the system model (plan, weights proof, fft);
+# `make test` runs the test suite (which runs `make` first).
 # One run folder per worker under build/; ngspice runs one thread each; seeds are fixed in spec/drsar.toml.
 PYTHON ?= python3
 VENV   ?= .venv
@@ -7,10 +8,15 @@ DRSAR  := $(BIN)/drsar
 CELLS  ?= comp4
 CELL   ?= comp4
 BUILD  ?= build
-MC_N   ?= $(shell $(BIN)/python -c "import tomllib;print(tomllib.load(open('spec/drsar.toml','rb'))['cells']['$(CELL)']['mc']['make_mc_samples'])" 2>/dev/null)
+SPECVAL = $(shell $(BIN)/python -c "import tomllib;print(tomllib.load(open('spec/drsar.toml','rb'))$(1))" 2>/dev/null)
+MC_N   ?= $(call SPECVAL,['cells']['$(CELL)']['mc']['make_mc_samples'])
+FFT_N  ?= $(call SPECVAL,['model']['mc_draws'])
+FFT_MC ?= $(call SPECVAL,['model']['make_mc_draws'])
+FFT_SEED ?= $(call SPECVAL,['model']['mc_seed'])
 
-.PHONY: all venv netlist gds drc lvs pex guardring bench mc-short signoff unmet test mc clean
-all: signoff unmet
+.PHONY: all venv netlist gds drc lvs pex guardring bench mc-short signoff unmet test mc clean \
+        system plan weights fft energy-check bench-model
+all: signoff system unmet
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -50,10 +56,31 @@ signoff: drc lvs guardring bench
 unmet: venv
 	$(DRSAR) unmet --check
 
+# the system model: the DAC plan, its weights against ngspice, the DAC energy against ngspice, the behavioural
+# converter over the specification's Monte Carlo draws (docs/system.md and its plots)
+system: plan weights energy-check fft
+
+plan: venv
+	$(DRSAR) plan spec/drsar.toml
+
+weights: venv
+	$(DRSAR) weights
+
+energy-check: venv
+	$(DRSAR) energy-check
+
+fft: plan
+	$(DRSAR) fft --mc $(FFT_N) --seed $(FFT_SEED)
+
+# a benchmark, not a test: conversions and LMS updates per second on one core, and drsar fft --mc (make_mc_draws)
+bench-model: venv
+	$(BIN)/python -m drsar.system.benchmark --mc $(FFT_MC) --seed $(FFT_SEED)
+
 # more Monte Carlo samples (the specification's make_mc_samples), schematic and extracted
 mc: netlist pex
 	$(DRSAR) bench $(CELL) --mc $(MC_N) --seed 11
 	$(DRSAR) bench $(CELL) --mc $(MC_N) --seed 11 --extracted
+	$(DRSAR) fft --mc $(FFT_MC) --seed $(FFT_SEED)
 
 test: all
 	$(BIN)/python -m pytest -q -rs tests

@@ -1,5 +1,6 @@
 """spec/drsar.toml: its limits are the specification's table (drsar requirements, binding and stretch rows and
-the corners; issue 2's comp4 limits), written here as literal values; a malformed spec, an unknown cell or corner
+the corners; the spine's comp4 limits; the system model's derived block limits, [budgets]), written here as
+literal values; a malformed spec, an unknown cell or corner
 and a wrong kit each give one clear error line and exit 2 through the command line."""
 from __future__ import annotations
 
@@ -22,7 +23,18 @@ BINDING = {"enob": ("min", 10.5, "bit"), "sfdr": ("min", 75.0, "dB"), "odc_time"
 STRETCH = {"enob_stretch": ("min", 11.5, "bit"), "fs_odc_stretch": ("min", 17.5e6, "S/s"),
            "fs_frozen_stretch": ("min", 35e6, "S/s"), "gate_oxide_stretch": ("max", 1.8, "V")}
 COMP4 = {"energy": ("max", 140e-15, "J"), "offset_sigma": ("max", 46.1e-3, "V"), "t_decision": ("max", 1.0e-9, "s"),
-         "t_reset": ("max", 0.3e-9, "s")}
+         "t_reset": ("max", 0.3e-9, "s"), "noise": ("max", 2.6e-3, "V")}
+# the system model's derived limits (spec [budgets]), each with its derivation there
+BUDGETS = {"timing.sampling": ("max", 20e-9, "s"), "timing.decision": ("max", 1.0e-9, "s"),
+           "timing.reset": ("max", 0.3e-9, "s"), "timing.delay": ("max", 0.4e-9, "s"),
+           "timing.logic": ("max", 0.3e-9, "s"), "timing.odc_turnaround": ("max", 1.0e-9, "s"),
+           "comparators.comp1.noise": ("max", 1.0e-3, "V"), "comparators.comp2.noise": ("max", 0.53e-3, "V"),
+           "comparators.comp3.noise": ("max", 0.86e-3, "V"), "comparators.comp4.noise": ("max", 2.6e-3, "V"),
+           "comparators.comp1.energy": ("max", 150e-15, "J"), "comparators.comp2.energy": ("max", 170e-15, "J"),
+           "comparators.comp3.energy": ("max", 150e-15, "J"),
+           "power.dac": ("max", 30e-12, "J"), "power.rest": ("max", 258e-6, "W"),
+           "offsets.comp4_comp3": ("max", 7.9e-3, "V"), "offsets.comp3_comp2": ("max", 3.4e-3, "V"),
+           "offsets.comp2_comp1": ("max", 3.8e-3, "V")}
 CORNERS = {"tt": (27, 1.8), "ss": (85, 1.62), "ff": (-40, 1.98)}
 
 
@@ -47,8 +59,18 @@ def test_comp4_limits_are_the_specifications(spec):
     for name, (sense, limit, unit) in COMP4.items():
         assert (lims[name]["sense"], lims[name]["unit"]) == (sense, unit), name
         assert lims[name]["limit"] == pytest.approx(limit, rel=1e-12), name
-    assert "limit" not in lims["noise"] and lims["noise"]["derivation"]
+    assert lims["noise"]["limit_from"] == "budgets.comparators.comp4.noise"
     assert specmod.cell_limits(spec, "comp4").keys() == COMP4.keys()
+
+
+def test_budgets_are_the_specifications(spec):
+    found = dict(specmod.budget_limits(spec))
+    assert found.keys() == {f"budgets.{k}" for k in BUDGETS}
+    for name, (sense, limit, unit) in BUDGETS.items():
+        b = found[f"budgets.{name}"]
+        assert (b["sense"], b["unit"]) == (sense, unit), name
+        assert b["limit"] == pytest.approx(limit, rel=1e-12), name
+        assert b["derivation"].strip() and b["source"].strip(), name
 
 
 def _limits(d, path=()):
@@ -63,6 +85,7 @@ def _limits(d, path=()):
 def test_no_limit_anywhere_differs_from_the_table(spec):
     expected = {f"rows.{k}": v[1] for k, v in {**BINDING, **STRETCH}.items()}
     expected |= {f"cells.comp4.limits.{k}": v[1] for k, v in COMP4.items()}
+    expected |= {f"budgets.{k}": v[1] for k, v in BUDGETS.items()}
     found = dict(_limits(spec))
     assert found.keys() == expected.keys()
     for k, v in found.items():
@@ -101,6 +124,15 @@ BAD = [
     ("non-number limit", lambda t: _sub(t, r'^limit = 10\.5$', 'limit = "10.5"'),
      "rows.enob.limit must be a finite number"),
     ("not toml", lambda t: t + "\n[rows.enob\n", "not valid TOML"),
+    ("limit typed twice", lambda t: _sub(t, r'^limit_from = "budgets.comparators.comp4.noise"$',
+                                          'limit_from = "budgets.comparators.comp4.noise"\nlimit = 1e-3'),
+     "both limit and limit_from"),
+    ("limit_from nowhere", lambda t: _sub(t, r'^limit_from = "budgets.comparators.comp4.noise"$',
+                                          'limit_from = "budgets.comparators.comp9.noise"'), "not in the specification"),
+    ("budget without derivation", lambda t: _sub(t, r'^derivation = "See the comment above \[budgets.comparators.comp1.noise\]: power-optimal allocation, ENOB row \+ 0.2 bit at ss."\n',
+                                                 ""), "budgets.comparators.comp1.noise has no 'derivation'"),
+    ("budget limit not a number", lambda t: _sub(t, r'^limit = 0.53e-3$', 'limit = "0.53e-3"'),
+     "budgets.comparators.comp2.noise.limit must be a finite number"),
 ]
 
 

@@ -37,9 +37,29 @@ def base_toml(tmp_path: Path) -> Path:
     text = unmet.default_path().read_text()
     head, *blocks = text.split("[[unmet]]")
     keep = [b for b in blocks if 'kind = "figure"' not in b]
+    keep = ["\n".join(line for line in b.split("\n") if not line.startswith("status = ")) for b in keep]
     p = tmp_path / "unmet.toml"
     p.write_text(head + "".join("[[unmet]]" + b for b in keep))
     return p
+
+
+def test_check_fails_when_a_status_cannot_be_read(spec, clean, tmp_path, monkeypatch, capsys):
+    """The ENOB row's model figure comes from build/system/fft.json: absent or without the key, --check fails."""
+    monkeypatch.setenv("DRSAR_BUILD", str(tmp_path))
+    (tmp_path / CELL).mkdir(parents=True)
+    (tmp_path / CELL / "signoff.json").write_text(json.dumps(_report(spec, clean)))
+    text = base_toml(tmp_path).read_text().replace(
+        'id = "enob"\n', 'id = "enob"\nstatus = "system/fft.json#rows.enob.text"\n', 1)
+    lst = tmp_path / "with_status.toml"
+    lst.write_text(text)
+    assert unmet.main(spec, check=True, path=lst) == 1
+    assert "build/system/fft.json gives no rows.enob.text" in capsys.readouterr().out
+    (tmp_path / "system").mkdir()
+    (tmp_path / "system" / "fft.json").write_text(json.dumps({"rows": {"enob": {}}}))
+    assert unmet.main(spec, check=True, path=lst) == 1
+    (tmp_path / "system" / "fft.json").write_text(json.dumps({"rows": {"enob": {"text": "behavioural: 10.6 bit"}}}))
+    assert unmet.main(spec, check=True, path=lst) == 0
+    assert "build/system/fft.json says: behavioural: 10.6 bit" in capsys.readouterr().out
 
 
 @pytest.fixture
@@ -65,20 +85,43 @@ def test_list_holds_what_is_not_built(spec, entries):
         assert f"rows.{name}" in refs
     assert sum(e["kind"] == "binding row" for e in entries) == 6
     # commands, cells, comp4's open items, proofs, faults, layout, extraction, next release
-    for i in ("cmd_plan", "cmd_fft", "cmd_views", "comp1", "comp2", "comp3", "dac_msb", "boot", "delay", "top",
+    for i in ("cmd_fft", "cmd_views", "comp1", "comp2", "comp3", "dac_msb", "boot", "delay", "top",
               "comp4_trim", "comp4_noise", "density_fill", "rc_extraction", "lms_verilog", "two_mode_comparator",
               "sg13g2_port"):
         assert i in ids, i
-    for p in spec["proofs"]:
-        assert f"proofs.{p}" in refs
-    for f in spec["faults"]:
-        assert f"faults.{f}" in refs
+    assert "cmd_plan" not in ids            # drsar plan is built
+    for group in ("proofs", "faults"):
+        for name, item in spec[group].items():
+            assert (f"{group}.{name}" in refs) != unmet.built(item), name
     assert "cells.comp4.limits.noise" in refs
     for e in entries:
         if e["kind"] == "next release":
             assert "next release" in e["reason"]
         if e["kind"] in ("binding row", "stretch row"):
             assert e["best"]
+
+
+def test_built_faults_name_a_test_that_exists(spec):
+    import re
+    root = Path(__file__).resolve().parent.parent
+    named = [item["test"] for group in ("proofs", "faults") for item in spec[group].values() if unmet.built(item)]
+    assert named, "no fault or proof is marked built"
+    for ref in named:
+        path, _, func = ref.partition("::")
+        text = (root / path).read_text()
+        assert re.search(rf"(?m)^def {re.escape(func)}\(", text), ref
+
+
+def test_a_built_fault_on_the_list_or_an_unbuilt_one_off_it_fails(spec, entries):
+    built = next(n for n, f in spec["faults"].items() if unmet.built(f))
+    listed = copy.deepcopy(entries) + [{"id": "x", "kind": "fault", "ref": f"faults.{built}", "what": "w",
+                                        "reason": "r", "best": "b"}]
+    with pytest.raises(DrsarError, match="is built"):
+        unmet.validate(spec, listed)
+    unbuilt = copy.deepcopy(spec)
+    del unbuilt["faults"][built]["test"]
+    with pytest.raises(DrsarError, match=f"faults.{built} is not on the list"):
+        unmet.validate(unbuilt, entries)
 
 
 def test_no_layout_error_is_ever_listed(entries):
@@ -96,10 +139,14 @@ def test_bad_ref_and_missing_row_fail(spec, entries):
     fewer = [e for e in entries if e.get("ref") != "rows.sfdr"]
     with pytest.raises(DrsarError, match="rows.sfdr is not on the list"):
         unmet.validate(spec, fewer)
-    fig = copy.deepcopy(entries) + [{"id": "f", "kind": "figure", "ref": "cells.comp4.limits.noise", "what": "w",
+    unset = copy.deepcopy(spec)
+    unset["cells"]["comp4"]["limits"]["syn"] = {"sense": "max", "unit": "V", "source": "s", "derivation": "d"}
+    fig = copy.deepcopy(entries) + [{"id": "f", "kind": "figure", "ref": "cells.comp4.limits.syn", "what": "w",
                                      "reason": "r", "best": "b"}]
     with pytest.raises(DrsarError, match="has a number"):
-        unmet.validate(spec, fig)
+        unmet.validate(unset, fig)
+    with pytest.raises(DrsarError, match="cells.comp4.limits.syn is not on the list"):
+        unmet.validate(unset, entries)
     wrong_kind = copy.deepcopy(entries)
     next(e for e in wrong_kind if e.get("ref") == "rows.enob")["kind"] = "stretch row"
     with pytest.raises(DrsarError, match="not one"):

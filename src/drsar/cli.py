@@ -1,7 +1,13 @@
 """The `drsar` command. Every error a user can cause ends as one line on stderr and a non-zero exit."""
 from __future__ import annotations
 
-import argparse
+import os
+
+# One thread per process for numpy's BLAS: drsar spreads its work over processes itself (set before numpy loads).
+for _var in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_var, "1")
+
+import argparse  # noqa: E402
 import sys
 from pathlib import Path
 
@@ -9,8 +15,6 @@ from . import spec as specmod
 from .errors import DrsarError
 
 NOT_BUILT = {
-    "plan": "the DAC planner (drsar plan) is not built yet; it is on the unmet list (drsar unmet)",
-    "fft": "the behavioural ODC/LMS loop and FFT (drsar fft) are not built yet; on the unmet list (drsar unmet)",
     "views": "symbol, LEF, Verilog-A and datasheet plots (drsar views) are not built yet; on the unmet list",
 }
 
@@ -55,6 +59,23 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--check", action="store_true",
                    help="fail if a measured miss is not on the list or a listed row now passes")
 
+    p = sub.add_parser("plan", help="recompute the split DAC: weights, margins, perturbation, kT/C floor; "
+                                    "non-zero on a redundancy gap")
+    p.add_argument("spec_file", nargs="?", default=None, help="the specification (default: --spec or spec/drsar.toml)")
+
+    p = sub.add_parser("fft", help="the behavioural ODC/LMS converter over Monte Carlo draws: FFT figures, rows, checks")
+    p.add_argument("--mc", type=int, default=None, metavar="N", help="mismatch draws (default: the specification's)")
+    p.add_argument("--seed", type=int, default=None, help="seed (default: the specification's)")
+    p.add_argument("--extracted", action="store_true", help="extracted DAC weights (needs the DAC layout)")
+    p.add_argument("-j", "--jobs", type=int, default=None, help="worker processes (default: cores)")
+    p.add_argument("--no-plots", action="store_true", help="skip the plots and the datasheet")
+
+    p = sub.add_parser("budget", help="derive the block limits of [budgets] from the model and compare")
+    p.add_argument("--no-offsets", action="store_true", help="skip the per-boundary offset search (the slow part)")
+
+    sub.add_parser("weights", help="the plan's weights against an ngspice charge-redistribution run")
+    sub.add_parser("energy-check", help="the model's DAC switching energy against an ngspice run of the same events")
+
     for name in NOT_BUILT:
         sub.add_parser(name, help="not built yet").add_argument("args", nargs="*")
     return ap
@@ -75,7 +96,24 @@ def main(argv: list[str] | None = None) -> int:
 def dispatch(args: argparse.Namespace) -> int:
     if args.cmd in NOT_BUILT:
         raise DrsarError(NOT_BUILT[args.cmd])
+    if args.cmd == "plan":
+        from .system import plan
+        path = args.spec_file or args.spec or str(specmod.default_path())
+        return plan.main(specmod.load(path), path)
     spec = specmod.load(args.spec)
+    if args.cmd == "fft":
+        from .system import fft
+        return fft.main(spec, mc=args.mc, seed=args.seed, jobs=args.jobs, extracted=args.extracted,
+                        plots=not args.no_plots, spec_path=Path(args.spec) if args.spec else None)
+    if args.cmd == "budget":
+        from .system import budget
+        return budget.main(spec, offsets=not args.no_offsets)
+    if args.cmd == "weights":
+        from .system import proof
+        return proof.main(spec)
+    if args.cmd == "energy-check":
+        from .system import energy_check
+        return energy_check.main(spec)
     if args.cmd == "netlist":
         from . import netlist
         for path in netlist.write(spec, args.cell, args.corner, args.outdir):

@@ -34,6 +34,13 @@ def cell_dir(cell: str) -> Path:
     return d
 
 
+def system_dir() -> Path:
+    """The system model's outputs (plan, weights, energy check, fft, budget): build/system/."""
+    d = build_dir() / "system"
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:

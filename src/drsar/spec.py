@@ -67,11 +67,16 @@ def validate(spec: dict) -> dict:
         if _need(r, "kind", where, str) not in ROW_KINDS:
             raise DrsarError(f"spec: {where}.kind must be one of {ROW_KINDS}")
         _limit(r, where)
+    for path, lim in budget_limits(spec):
+        _limit(lim, path)
+        _need(lim, "derivation", path, str)
     for cname, cell in spec.get("cells", {}).items():
         where = f"cells.{cname}"
         _need(cell, "source", where, str)
         _need(cell, "ports", where, list)
         for lname, lim in _need(cell, "limits", where, dict).items():
+            if "limit_from" in lim and not lim.get("_resolved"):
+                _resolve_limit_from(spec, lim, f"{where}.limits.{lname}")
             _limit(lim, f"{where}.limits.{lname}", require_limit=False)
             if "limit" not in lim:
                 _need(lim, "derivation", f"{where}.limits.{lname}", str)
@@ -81,6 +86,44 @@ def validate(spec: dict) -> dict:
         for item in items:
             _need(item, "source", section, str)
     return spec
+
+
+def budget_limits(spec: dict) -> list[tuple[str, dict]]:
+    """Every table under [budgets] that carries a limit, with its dotted path."""
+    out: list[tuple[str, dict]] = []
+
+    def walk(d: Any, path: str) -> None:
+        if not isinstance(d, dict):
+            return
+        if "limit" in d or "sense" in d:
+            out.append((path, d))
+            return
+        for k, v in d.items():
+            walk(v, f"{path}.{k}")
+
+    walk(spec.get("budgets", {}), "budgets")
+    return out
+
+
+def _resolve_limit_from(spec: dict, lim: dict, where: str) -> None:
+    """A cell limit that names its number's place (limit_from = "budgets....") gets the number from there: a
+    limit is typed once. Typing it too, or a sense or unit that differs from the source's, is an error."""
+    ref = _need(lim, "limit_from", where, str)
+    if "limit" in lim:
+        raise DrsarError(f"spec: {where} has both limit and limit_from (a limit is typed once)")
+    cur: Any = spec
+    for part in ref.split("."):
+        if not isinstance(cur, dict) or part not in cur:
+            raise DrsarError(f"spec: {where}.limit_from names {ref}, which is not in the specification")
+        cur = cur[part]
+    if not isinstance(cur, dict) or "limit" not in cur:
+        raise DrsarError(f"spec: {where}.limit_from names {ref}, which has no limit")
+    for key in ("sense", "unit"):
+        if lim.get(key, cur.get(key)) != cur.get(key):
+            raise DrsarError(f"spec: {where}.{key} differs from {ref}.{key}")
+        lim[key] = cur[key]
+    lim["limit"] = _num(cur, "limit", ref)
+    lim["_resolved"] = True        # a spec validated again (tests do) keeps its resolved number
 
 
 def read_toml(p: Path, what: str, shown: str | None = None) -> dict:

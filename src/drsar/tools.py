@@ -37,6 +37,15 @@ def run(cmd: Sequence[str], cwd: Path, log: Path | None = None, timeout: float =
     return cp
 
 
+def sha256_file(p: Path, what: str = "file") -> str:
+    """The sha256 of a file a report was made from; DrsarError when it is not there."""
+    import hashlib
+    p = Path(p)
+    if not p.is_file():
+        raise DrsarError(f"{what}: file not found: {p}")
+    return hashlib.sha256(p.read_bytes()).hexdigest()
+
+
 def git_commit(root: Path) -> str:
     """The commit a figure was made at, with '+dirty' when the tree has changes; 'unknown' outside git."""
     try:

@@ -5,7 +5,9 @@ every command, cell, proof and fault of the drsar requirements not built yet, an
 that misses its limit, each with its reason and the best figure reached.
 
 --check compares the list with the sign-off reports (build/<cell>/signoff.json) that exist: it fails when a
-judged figure misses and is not listed, or when a listed figure now passes (the list must be made true). Always
+judged figure misses and is not listed, or when a listed figure now passes (the list must be made true); and
+when an entry's status (the figure a build file gives it, such as the model's ENOB for the ENOB row) cannot be
+read. Always
 (with or without --check) a list that leaves out a row, proof, fault, unset limit or unbuilt comparator of the
 specification, or names a ref that is not in it, is an error (exit 2).
 DRC, LVS, port-order and guard-ring errors are never on the list: they fail `drsar signoff`.
@@ -71,6 +73,12 @@ def load(path: str | Path | None = None) -> list[dict]:
     return entries
 
 
+def built(item: dict) -> bool:
+    """A fault or proof of the specification that names the test running it (`test = "tests/x.py::name"`) is
+    built: it leaves the list (tests/test_unmet.py checks that the named test exists)."""
+    return isinstance(item, dict) and isinstance(item.get("test"), str) and "::" in item["test"]
+
+
 def validate(spec: dict, entries: list[dict]) -> None:
     """Every ref exists in the specification and fits its kind; every row, proof, fault, unset limit and
     unbuilt comparator of the specification is on the list."""
@@ -95,11 +103,13 @@ def validate(spec: dict, entries: list[dict]) -> None:
             for v in e.get("views", []):
                 if v not in spec["signoff"]["views"]:
                     raise DrsarError(f"unmet list: entry '{e['id']}' names view '{v}', not in [signoff].views")
+        if kind in ("proof", "fault") and built(target):
+            raise DrsarError(f"unmet list: entry '{e['id']}': {ref} is built ({target['test']}); take it off the list")
         if kind == "limit" and "limit" in target:
             raise DrsarError(f"unmet list: entry '{e['id']}': {ref} has a limit now; list it as a figure if it misses")
     need = [f"rows.{r}" for r in spec.get("rows", {})]
-    need += [f"proofs.{p}" for p in spec.get("proofs", {})]
-    need += [f"faults.{f}" for f in spec.get("faults", {})]
+    need += [f"proofs.{p}" for p, v in spec.get("proofs", {}).items() if not built(v)]
+    need += [f"faults.{f}" for f, v in spec.get("faults", {}).items() if not built(v)]
     need += [f"comparators.{c}" for c in spec.get("comparators", {}) if c not in spec.get("cells", {})]
     for cname, cell in spec.get("cells", {}).items():
         need += [f"cells.{cname}.limits.{n}" for n, lim in cell.get("limits", {}).items() if "limit" not in lim]
@@ -208,6 +218,19 @@ def _limit_text(spec: dict, ref: str | None) -> str:
     return ""
 
 
+def status_of(e: dict) -> tuple[str, str | None]:
+    """(the text an entry's status names in a build file, None) or ("", why it cannot be read)."""
+    fname, _, key = e["status"].partition("#")
+    p = build_dir() / fname
+    try:
+        cur: Any = json.loads(p.read_text())
+        for k in key.split("."):
+            cur = cur[k]
+    except (OSError, ValueError, KeyError, TypeError):
+        return "", f"build/{fname} gives no {key}"
+    return str(cur), None
+
+
 def _best(e: dict, reports: dict[str, dict | str]) -> str:
     best = e["best"]
     if e["kind"] == "figure":
@@ -221,17 +244,9 @@ def _best(e: dict, reports: dict[str, dict | str]) -> str:
                     parts.append(f"{view}: {_worst_text(r)}")
             if parts:
                 best = f"{best}; now {'; '.join(parts)}"
-    src = e.get("status")
-    if src:
-        fname, _, key = src.partition("#")
-        p = build_dir() / fname
-        try:
-            cur: Any = json.loads(p.read_text())
-            for k in key.split("."):
-                cur = cur[k]
-            best = f"{best}; build/{fname} says: {cur}"
-        except (OSError, ValueError, KeyError, TypeError):
-            best = f"{best}; build/{fname} gives no {key}"
+    if e.get("status"):
+        text, why = status_of(e)
+        best = f"{best}; {why}" if why else f"{best}; build/{e['status'].partition('#')[0]} says: {text}"
     return best
 
 
@@ -277,6 +292,8 @@ def main(spec: dict, check: bool = False, path: str | Path | None = None) -> int
     if not check:
         return 0
     problems = check_list(spec, entries, reports)
+    problems += [f"entry '{e['id']}': {why} (run `make` to make it)" for e in entries if e.get("status")
+                 for why in [status_of(e)[1]] if why]
     absent = [c for c, r in reports.items() if not isinstance(r, dict)]
     if problems:
         for p in problems:

@@ -5,23 +5,34 @@ Python (numpy, scipy, gdstk, jinja2, spicelib, pytest) and signed off in ngspice
 netgen. The product's requirements are "drsar requirements"; the one specification is `spec/drsar.toml`.
 
 Built so far: comparator 4 (`comp4`), the StrongARM comparator that resolves bits 8-13, from its netlist and
-layout to sign-off after extraction. The rest of the converter is not built yet: it is on the unmet list
-(`drsar unmet`, below).
+layout to sign-off after extraction; and the system model: `drsar plan` (the split DAC's weights, redundancy and
+kT/C floor), `drsar fft` (a behavioural offset-double-conversion converter with LMS calibration over Monte Carlo
+draws), `drsar weights` and `drsar energy-check` (the plan's weights and the DAC's switching energy against
+ngspice), and `drsar budget` (the block limits that the binding rows give every other block, `[budgets]` in the
+specification). The rest of the converter is not built yet: it is on the unmet list (`drsar unmet`, below).
 
 ## Status
 
-comp4 meets its four limits at tt, ss and ff, on the schematic and on the C-only extracted netlist; it is clean
-in Magic and KLayout DRC, matches in LVS with pins and sizes, and its guard-ring check passes. Worst corners, from
-`make` (`drsar bench comp4 --mc 30 --seed 11` with and without `--extracted`, then `drsar signoff comp4`) at commit
-3c36a6019087, all extracted: energy 135.4 fJ at ff (limit <= 140 fJ), decision time 0.946 ns at ss (<= 1.0 ns),
-reset time 0.151 ns at ss (<= 0.3 ns), offset sigma 25.6 mV at ss (<= 46.1 mV, 30 samples, seed 11). The
-margins on energy and decision time are small (3 % and 5 %). Every figure with its corner, view and Monte Carlo
-statistics is in the datasheet docs/comp4.md. Everything else of the converter is on the unmet list.
+comp4 meets its four measured limits at tt, ss and ff, on the schematic and on the C-only extracted netlist; it
+is clean in Magic and KLayout DRC, matches in LVS with pins and sizes, and its guard-ring check passes. Worst
+corners, from `make` (`drsar bench comp4 --mc 30 --seed 11` with and without `--extracted`, then `drsar signoff
+comp4`) at commit 3c36a6019087, all extracted: energy 135.4 fJ at ff (limit <= 140 fJ), decision time 0.946 ns
+at ss (<= 1.0 ns), reset time 0.151 ns at ss (<= 0.3 ns), offset sigma 25.6 mV at ss (<= 46.1 mV, 30 samples,
+seed 11). The margins on energy and decision time are small (3 % and 5 %). comp4's noise now has a limit (2.6 mV,
+derived by the system model) but no bench measures it yet: it is a listed miss of its sign-off. Every figure
+with its corner, view and Monte Carlo statistics is in the datasheet docs/comp4.md.
+
+The system model (docs/system.md, with its plots): with every block at its derived limit, the behavioural
+converter meets the binding ENOB and SFDR rows over 30 kit-mismatch draws at tt, ss and ff (least ENOB 10.61 bit
+at ss, least SFDR 77.6 dB; `drsar fft --mc 30 --seed 11`, the run named in docs/system.md). These are behavioural
+figures, not extracted: the rows stay on the unmet list until the extracted converter meets them. The planned
+DAC has no redundancy gap; its weights match an ngspice charge-redistribution run to 2.4e-6 (limit 1e-4).
+Everything else of the converter is on the unmet list.
 
 ## Set-up on a fresh machine
 
 ```
-make        # the main job: signs off every built cell (now comp4) and prints the unmet list
+make        # the main job: signs off every built cell (now comp4), runs the system model, prints the unmet list
 make test   # runs `make` first, then the tests (pytest)
 ```
 
@@ -32,7 +43,7 @@ the tools, runs `make test` and prints the unmet list.
 ## Tools it needs
 
 - python3 >= 3.11 with venv (numpy, scipy, gdstk, jinja2, spicelib and pytest come from PyPI into `.venv`; every
-  package named in the drsar requirements is served there, none is replaced)
+  package named in the drsar requirements is served there, none is replaced; matplotlib, for the plots, too)
 - ngspice 45, Magic 8.3, netgen, KLayout (0.30 was used), on PATH
 - `PDK_ROOT` with `sky130A` (its combined ngspice library, Magic tech file, netgen set-up and KLayout DRC deck)
 
@@ -52,10 +63,17 @@ and Debian does not ship them at these versions. A missing tool is an error that
 | `drsar bench comp4 [--mc N] [--seed S] [--extracted]` | the cell's benches at the specification's corners on the schematic or the extracted netlist, with an optional mismatch Monte Carlo (`build/comp4/bench/<view>.json`) |
 | `drsar signoff comp4` | judges every figure against the specification and writes `build/comp4/signoff.json` and the datasheet `docs/comp4.md` |
 | `drsar unmet [--check]` | prints the one list of unmet rows; `--check` fails when the list is not true against the sign-off reports |
-| `drsar plan`, `drsar fft`, `drsar views` | not built yet: each says so and exits non-zero (on the unmet list) |
+| `drsar plan [spec/drsar.toml]` | recomputes the split DAC from `[dac]`: per step its bit, comparator, capacitor, weight (top-plate and input-referred, in smallest steps and 12-bit LSB), radix and redundancy margin; the 16-step perturbation, full scale, LSB, input gain and kT/C floor; exits 1 naming every redundancy gap, 2 on a malformed specification (`build/system/plan.json`) |
+| `drsar weights` | the plan's weights and input gain against an ngspice charge-redistribution run of the planned array, one capacitor stepped at a time, within the specification's 1e-4 (`build/system/weights.json`) |
+| `drsar energy-check` | the model's DAC switching energy per sample against an ngspice run of the same switch events (`build/system/energy_check.json`) |
+| `drsar fft [--mc N] [--seed S] [-j J]` | the behavioural converter over N mismatch draws (kit and 5 % stress) at every corner, noise off and on: ENOB, SNDR, SFDR, THD before and after calibration, with frozen weights and ODC off, and with the draws' true weights; the binding rows' model figures; the checks against a sine fit and against the noise powers; `build/system/fft.json`, plots, docs/system.md. `--extracted` waits for the DAC layout |
+| `drsar budget [--no-offsets]` | derives the block limits (comparator noise and energy, the power and timing split, the offset difference per comparator boundary) and fails when `[budgets]` no longer follow from the model |
+| `drsar views` | not built yet: says so and exits non-zero (on the unmet list) |
 
-Make targets: `make netlist gds drc lvs guardring pex bench signoff unmet`, `make mc` (the Monte Carlo with the
-specification's larger sample count), `make clean`. A user error (an unknown cell or corner, a malformed
+Make targets: `make netlist gds drc lvs guardring pex bench signoff unmet`, `make system` (`plan weights
+energy-check fft`), `make mc` (the Monte Carlos with the specification's larger sample counts, comp4's and the
+model's), `make bench-model` (a benchmark, not a test: conversions and LMS updates per second on one core and the
+wall time of `drsar fft --mc 200`), `make clean`. A user error (an unknown cell or corner, a malformed
 specification) prints one line and exits 2.
 
 ## How results are judged
@@ -80,12 +98,30 @@ command, cell, proof and fault of the drsar requirements not built yet, and ever
 limit, each with its reason and best figure. `drsar unmet --check` (part of `make`) fails when a judged figure
 misses and is not listed, or when a listed figure now passes.
 
+## The system model
+
+`drsar fft` converts with the planned DAC (or one mismatch draw of it) in numpy: 14 decisions per conversion, the
+first before any capacitor switches, each later one switching the capacitor `[dac.switching]` names; each decision
+by the comparator that owns its bit, with that comparator's input-referred noise (its derived limit) and residual
+offset (the binding offset row's 2 mV between every two neighbouring comparators, alternating); the sampled kT/C
+noise from the capacitor network, once per sample; offset double conversion with C_P switched to either
+reference; and the LMS of Nunes Section II-B on the weights and the digital perturbation (its reading of equations
+(2)-(4) as a gradient descent, and why one weight is held, is the docstring of `drsar/system/lms.py`). Capacitor
+mismatch is the kit's cap_mim_m3_1 model, read from `$PDK_ROOT` (0.086 % for a 60 fF capacitor), and, as a stress
+case, 5 % on every capacitor. Every random number comes from numpy's seeded generators (`SeedSequence` of the seed,
+the mismatch case and the draw index): the same command gives the same figures on any number of workers.
+
+The model needs no transient noise source of ngspice: its noise is numpy's. (ngspice 45's TRNOISE cannot be seeded;
+the comparator noise bench, which will size transient noise sources from `.noise`, is not built yet.)
+
 ## Layout of the repository
 
 - `spec/drsar.toml` the specification; `spec/unmet.toml` the unmet list
 - `src/drsar/` the package: `cells/` (device tables), `templates/` (jinja2), `layout/`, `flow/` (DRC, LVS,
-  guard ring, extraction), `bench/`, `signoff.py`, `unmet.py`, `cli.py`
-- `docs/<cell>.md` datasheets written by `drsar signoff`
+  guard ring, extraction), `bench/`, `system/` (the DAC plan, the behavioural converter, LMS, FFT, budgets and
+  their ngspice checks), `signoff.py`, `unmet.py`, `cli.py`
+- `docs/<cell>.md` datasheets written by `drsar signoff`; `docs/system.md` and `docs/system/*.png` written by
+  `drsar fft`
 - `tests/` pytest; `tests/cases/` test inputs the project writes itself (synthetic result sets, planted-fault
   patches); `tests/fixtures/` files taken from elsewhere
 - `build/` everything generated (git-ignored: GDS, extraction, waveforms, reports)

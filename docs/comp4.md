@@ -1,6 +1,6 @@
 # comp4: datasheet
 
-Written by `drsar signoff comp4` at commit 3c36a6019087 from the files under build/comp4/ (listed below). The figures were made by the commands named with each view. Limits are the specification's (spec/drsar.toml, [cells.comp4.limits]); a limit is never revised.
+Written by `drsar signoff comp4` at commit 42a4cbc4aced+dirty from the files under build/comp4/ (listed below). The figures were made by the commands named with each view. Limits are the specification's (spec/drsar.toml, [cells.comp4.limits]); a limit is never revised.
 
 Function: OUTP high when INP > INN; READY rises when a decision is out (CLK high), falls on reset (CLK low). Ports, in order: VDD VSS CLK INP INN OUTP OUTN READY.
 
@@ -11,18 +11,19 @@ Bench conditions (spec [cells.comp4.conditions]): vcm 0.9 V, cload 5 fF, fclk 25
 
 | term | verdict | detail |
 |---|---|---|
-| schematic figures | PASS | all pass |
-| extracted figures | PASS | all pass |
+| schematic figures | FAIL | schematic.corners.tt.noise is missing (tt); schematic.corners.ss.noise is missing (ss); schematic.corners.ff.noise is missing (ff) |
+| extracted figures | FAIL | extracted.corners.tt.noise is missing (tt); extracted.corners.ss.noise is missing (ss); extracted.corners.ff.noise is missing (ff) |
 | Magic DRC | PASS | 0 errors |
 | KLayout DRC | PASS | 0 errors |
 | LVS | PASS | circuits match uniquely, no property errors, pins match |
 | port order | PASS | VDD VSS CLK INP INN OUTP OUTN READY |
 | guard ring | PASS | 1 ring(s), 15 of 15 devices enclosed |
 
+Misses on the unmet list (`drsar unmet`): schematic noise, extracted noise.
 
 ## Schematic figures
 
-Made by `drsar bench comp4 --mc 30 --seed 11` at commit 3c36a6019087 (netlist build/comp4/netlist/comp4.spice; its sha256 matches the file now).
+Made by `drsar bench comp4 --mc 30 --seed 11` at commit 42a4cbc4aced+dirty (netlist build/comp4/netlist/comp4.spice; its sha256 matches the file now).
 
 | figure | tt | ss | ff | worst corner | limit | margin | verdict |
 |---|---|---|---|---|---|---|---|
@@ -30,6 +31,11 @@ Made by `drsar bench comp4 --mc 30 --seed 11` at commit 3c36a6019087 (netlist bu
 | offset_sigma | 20.73 mV | 21.02 mV | 20.43 mV | ss: 21.02 mV | <= 46.1 mV | 25.08 mV | PASS |
 | t_decision | 0.4512 ns | 0.6711 ns | 0.3132 ns | ss: 0.6711 ns | <= 1 ns | 0.3289 ns | PASS |
 | t_reset | 0.08533 ns | 0.1309 ns | 0.05747 ns | ss: 0.1309 ns | <= 0.3 ns | 0.1691 ns | PASS |
+| noise | not measured (FAIL) | not measured (FAIL) | not measured (FAIL) | none | <= 2.6 mV | none | FAIL (on unmet list) |
+
+- failed (noise at tt): schematic.corners.tt.noise is missing
+- failed (noise at ss): schematic.corners.ss.noise is missing
+- failed (noise at ff): schematic.corners.ff.noise is missing
 
 Monte Carlo (schematic, mismatch models): offset before trim
 
@@ -41,7 +47,7 @@ Monte Carlo (schematic, mismatch models): offset before trim
 
 ## Extracted figures
 
-Made by `drsar bench comp4 --mc 30 --seed 11 --extracted` at commit 3c36a6019087 (netlist build/comp4/pex/comp4_pex.spice; its sha256 matches the file now).
+Made by `drsar bench comp4 --mc 30 --seed 11 --extracted` at commit 42a4cbc4aced+dirty (netlist build/comp4/pex/comp4_pex.spice; its sha256 matches the file now).
 
 | figure | tt | ss | ff | worst corner | limit | margin | verdict |
 |---|---|---|---|---|---|---|---|
@@ -49,6 +55,11 @@ Made by `drsar bench comp4 --mc 30 --seed 11 --extracted` at commit 3c36a6019087
 | offset_sigma | 25.18 mV | 25.61 mV | 24.78 mV | ss: 25.61 mV | <= 46.1 mV | 20.49 mV | PASS |
 | t_decision | 0.6302 ns | 0.9459 ns | 0.4382 ns | ss: 0.9459 ns | <= 1 ns | 0.05414 ns | PASS |
 | t_reset | 0.09987 ns | 0.1512 ns | 0.0683 ns | ss: 0.1512 ns | <= 0.3 ns | 0.1488 ns | PASS |
+| noise | not measured (FAIL) | not measured (FAIL) | not measured (FAIL) | none | <= 2.6 mV | none | FAIL (on unmet list) |
+
+- failed (noise at tt): extracted.corners.tt.noise is missing
+- failed (noise at ss): extracted.corners.ss.noise is missing
+- failed (noise at ff): extracted.corners.ff.noise is missing
 
 Monte Carlo (extracted, mismatch models): offset before trim
 
@@ -64,7 +75,7 @@ The reference's own values (drsar requirements, commands (drsar netlist); Nunes 
 
 | quantity | reference value | specification's limit |
 |---|---|---|
-| noise | 0.971 mV | not set (on the unmet list) |
+| noise | 0.971 mV | <= 2.6 mV |
 | energy | 60.7 fJ | <= 140 fJ |
 | offset_sigma | 46.1 mV | <= 46.1 mV |
 
@@ -81,7 +92,6 @@ The reference's own values (drsar requirements, commands (drsar netlist); Nunes 
 
 - the extracted view is the C-only (coupling capacitance) extraction named in [signoff]; RC extraction is on the unmet list
 - comp4's charge-sharing offset trim and its offset after 1000 trim cycles: no trim circuit yet: it comes with the next comparator issue; comp4's offset is judged before trim only (unmet list: comp4_trim)
-- comp4 input-referred noise: limit and bench: the limit is to be derived by the system model from the ENOB row and each step's redundancy; no noise bench yet (the reference's Table I value is a reference row) (unmet list: comp4_noise)
 - plots: none (`drsar views` is not built)
 - everything else on `drsar unmet` (the one list of unmet rows) is not built or not measured
 
