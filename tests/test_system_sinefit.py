@@ -88,7 +88,7 @@ def test_frequency_recovery_from_a_wrong_start(bins_off):
     start = F + bins_off * FS / N
     four = four_param(y, start, FS)
     assert abs(four["frequency"] / F - 1) < 1e-6
-    assert 1 < four["iterations"] < sinefit.DEFAULT_ITERATIONS       # stopped early, by the step rule
+    assert 1 < four["iterations"] < sinefit.ITERATION_COUNT       # stopped early, by the step rule
     three_wrong = three_param(y, start, FS)
     assert three_wrong["residual_rms"] > 100 * four["residual_rms"]
     assert four["sinad_db"] - three_wrong["sinad_db"] > 40
@@ -176,7 +176,7 @@ def test_the_iteration_count_is_a_limit():
     (BIN + 2, 1, "outside"),                 # the brief's case: one iteration from 2 bins off
     (BIN - 2, 1, "outside"),
     (BIN + 0.3, 1, "did not converge in 1 iterations"),
-    (5, sinefit.DEFAULT_ITERATIONS, "did not converge"),   # far start: wanders, never settles
+    (5, sinefit.ITERATION_COUNT, "did not converge"),   # far start: wanders, never settles
 ])
 def test_non_converging_fit_raises(start_bin, iterations, message):
     with pytest.raises(DrsarError, match=message):

@@ -3,8 +3,8 @@
 The C-only extraction with coupling capacitance (build/<cell>/pex/<cell>_pex.spice, `.subckt <cell>` with the
 reference's port ORDER, checked) is the netlist the extracted benches simulate. RC extraction (flattened,
 extresist) is run as the requirements ask and judged by its per-net total capacitance against a C-only run of
-the same extraction options: Magic 8.3's extresist double-counts coupling capacitance (open Magic issue #550,
-see pex.json "rc.why"). drsar rewrites the .res.ext/.ext between `extresist all` and `ext2spice extresist on`
+the same extraction options: Magic 8.3's extresist double-counts coupling capacitance (reported open on Magic's
+bug tracker; see pex.json "rc.why"). drsar rewrites the .res.ext/.ext between `extresist all` and `ext2spice extresist on`
 (each net's substrate cap spread over its subnodes in Magic's own proportions and removed from the node line;
 each coupling cap kept once, on a node of its net) and trusts the RC netlist only when every net's total C
 matches the C-only run within RC_TOLERANCE. Otherwise rc.status is "untrusted" and the benches use C-only."""
@@ -125,7 +125,8 @@ def _q(s: str) -> str:
 
 
 def rewrite_res_ext(ext_text: str, res_text: str) -> tuple[str, str, dict]:
-    """Correct Magic's extresist capacitance (open Magic issue #550) in the .ext and .res.ext texts.
+    """Correct Magic's extresist capacitance (its double count, reported open on Magic's bug tracker) in the .ext
+    and .res.ext texts.
 
     Magic gives each subnode ("rnode") of a resistively extracted net a share of the SUM OF THE NET'S COUPLING
     CAPS as a grounded cap, keeps the node line's substrate cap on the node that keeps the net's name, keeps the
@@ -255,7 +256,8 @@ def rc_extraction(spec: dict, gds: Path, cell: str, rundir: Path) -> dict:
             "total_fixed": total(parse_caps(rc_text, rc.name))}
 
 
-WHY = ("Magic 8.3 extresist (open Magic issue #550) gives each resistively extracted net's subnodes the sum of "
+WHY = ("Magic 8.3 extresist (reported open on Magic's bug tracker) gives each resistively extracted net's "
+       "subnodes the sum of "
        "the net's coupling caps as grounded caps, keeps the substrate cap on the node that keeps the net's name "
        "and the coupling caps between named nodes, and drops the node (substrate and coupling caps) of a net "
        "without a label: named nets carry coupling C twice, unnamed nets lose their substrate C and their "

@@ -578,7 +578,12 @@ def not_shown_section(missing: dict, plan_why: str | None, spec: dict) -> list[s
          "- the extracted weights (drsar fft --extracted): wait for the DAC layout; every figure above uses the "
          "weights of the specification's capacitors",
          "- the major-carry codes at transistor level: wait for the converter",
-         "- no figure here is from an extracted netlist or a transistor-level run of the converter"]
+         "- no figure here is from an extracted netlist or a transistor-level run of the converter",
+         "- the noise check's kT/C-alone case is recorded in build/system/fft.json, not judged: 40 uV of kT/C only "
+         "partly dithers the smallest step, and neither quantisation estimate predicts that case to the check's "
+         "tolerance (drsar/system/noisecheck.py); the cases judged are comparators alone and everything on",
+         "- the stretch sample-rate rows (17.5 MS/s with ODC, 35 MS/s with frozen weights): the model has no time; "
+         "the frozen-weight, ODC-off figures above are that mode's ENOB at 10 MS/s"]
     if plan_why:
         L.append(f"- the plan: {plan_why}")
     if not budget_limits(spec.get("budgets")):

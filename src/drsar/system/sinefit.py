@@ -47,7 +47,7 @@ MIN_CYCLES = 2.0          # cycles of the test frequency the record must hold
 MIN_BINS_BELOW_NYQUIST = 1.0
 STOP_REL = 1e-12          # a frequency step below this (relative) ends the iterations
 CONVERGED_REL = 1e-9      # a last step above this (relative) is an undecided fit
-DEFAULT_ITERATIONS = 30
+ITERATION_COUNT = 30
 
 
 def three_param(y, f, fs) -> dict:
@@ -57,7 +57,7 @@ def three_param(y, f, fs) -> dict:
     return _figures(*_fit_at(rec, f, fs), f, iterations=0)
 
 
-def four_param(y, f0, fs, iterations: int = DEFAULT_ITERATIONS) -> dict:
+def four_param(y, f0, fs, iterations: int = ITERATION_COUNT) -> dict:
     """Four-parameter fit (A, B, C and the frequency) started from the three-parameter fit at f0."""
     rec = _record(y)
     _check_frequency(f0, fs, rec.size)
