@@ -47,13 +47,14 @@ def sha256_file(p: Path, what: str = "file") -> str:
 
 
 def git_commit(root: Path) -> str:
-    """The commit a figure was made at, with '+dirty' when the tree has changes; 'unknown' outside git."""
+    """The commit a figure was made at, with '+dirty' when the tree has changes outside docs/ (the datasheets and
+    plots there are what `make` writes, not what the figures are made from); 'unknown' outside git."""
     try:
         h = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True,
                            text=True, timeout=30)
         if h.returncode != 0:
             return "unknown"
-        d = subprocess.run(["git", "status", "--porcelain"], cwd=root,
+        d = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)docs"], cwd=root,
                            capture_output=True, text=True, timeout=30)
         return h.stdout.strip() + ("+dirty" if d.stdout.strip() else "")
     except (OSError, subprocess.TimeoutExpired):
