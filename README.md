@@ -16,7 +16,7 @@ specification). The rest of the converter is not built yet: it is on the unmet l
 comp4 meets its four measured limits at tt, ss and ff, on the schematic and on the C-only extracted netlist; it
 is clean in Magic and KLayout DRC, matches in LVS with pins and sizes, and its guard-ring check passes. Worst
 corners, from `make` (`drsar bench comp4 --mc 30 --seed 11` with and without `--extracted`, then `drsar signoff
-comp4`) at commit 3c36a6019087, all extracted: energy 135.4 fJ at ff (limit <= 140 fJ), decision time 0.946 ns
+comp4`) at commit e5c226254016 (the same figures as at 3c36a6019087), all extracted: energy 135.4 fJ at ff (limit <= 140 fJ), decision time 0.946 ns
 at ss (<= 1.0 ns), reset time 0.151 ns at ss (<= 0.3 ns), offset sigma 25.6 mV at ss (<= 46.1 mV, 30 samples,
 seed 11). The margins on energy and decision time are small (3 % and 5 %). comp4's noise now has a limit (2.6 mV,
 derived by the system model) but no bench measures it yet: it is a listed miss of its sign-off. Every figure
@@ -24,9 +24,11 @@ with its corner, view and Monte Carlo statistics is in the datasheet docs/comp4.
 
 The system model (docs/system.md, with its plots): with every block at its derived limit, the behavioural
 converter meets the binding ENOB and SFDR rows over 30 kit-mismatch draws at tt, ss and ff (least ENOB 10.61 bit
-at ss, least SFDR 77.6 dB; `drsar fft --mc 30 --seed 11`, the run named in docs/system.md). These are behavioural
-figures, not extracted: the rows stay on the unmet list until the extracted converter meets them. The planned
-DAC has no redundancy gap; its weights match an ngspice charge-redistribution run to 2.4e-6 (limit 1e-4).
+at ss, least SFDR 77.6 dB; `drsar fft --mc 30 --seed 11` from `make` at commit e5c226254016). These are
+behavioural figures, not extracted: the rows stay on the unmet list until the extracted converter meets them.
+The planned DAC has no redundancy gap; its weights match an ngspice charge-redistribution run to 2.4e-6 (limit
+1e-4, `drsar weights`), and its switching charge from V_REF an ngspice run of the same events to 8.6e-6 (limit
+1e-3, `drsar energy-check`), both in the same `make`.
 Everything else of the converter is on the unmet list.
 
 ## Set-up on a fresh machine

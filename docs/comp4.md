@@ -1,6 +1,6 @@
 # comp4: datasheet
 
-Written by `drsar signoff comp4` at commit 42a4cbc4aced+dirty from the files under build/comp4/ (listed below). The figures were made by the commands named with each view. Limits are the specification's (spec/drsar.toml, [cells.comp4.limits]); a limit is never revised.
+Written by `drsar signoff comp4` at commit e5c226254016 from the files under build/comp4/ (listed below). The figures were made by the commands named with each view. Limits are the specification's (spec/drsar.toml, [cells.comp4.limits]); a limit is never revised.
 
 Function: OUTP high when INP > INN; READY rises when a decision is out (CLK high), falls on reset (CLK low). Ports, in order: VDD VSS CLK INP INN OUTP OUTN READY.
 
@@ -23,7 +23,7 @@ Misses on the unmet list (`drsar unmet`): schematic noise, extracted noise.
 
 ## Schematic figures
 
-Made by `drsar bench comp4 --mc 30 --seed 11` at commit 42a4cbc4aced+dirty (netlist build/comp4/netlist/comp4.spice; its sha256 matches the file now).
+Made by `drsar bench comp4 --mc 30 --seed 11` at commit e5c226254016 (netlist build/comp4/netlist/comp4.spice; its sha256 matches the file now).
 
 | figure | tt | ss | ff | worst corner | limit | margin | verdict |
 |---|---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ Monte Carlo (schematic, mismatch models): offset before trim
 
 ## Extracted figures
 
-Made by `drsar bench comp4 --mc 30 --seed 11 --extracted` at commit 42a4cbc4aced+dirty (netlist build/comp4/pex/comp4_pex.spice; its sha256 matches the file now).
+Made by `drsar bench comp4 --mc 30 --seed 11 --extracted` at commit e5c226254016 (netlist build/comp4/pex/comp4_pex.spice; its sha256 matches the file now).
 
 | figure | tt | ss | ff | worst corner | limit | margin | verdict |
 |---|---|---|---|---|---|---|---|

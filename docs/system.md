@@ -1,6 +1,6 @@
 # drsar system model: datasheet
 
-Written by `drsar fft --mc 30 --seed 11` at commit 42a4cbc4aced+dirty (specification sha256 a7d872ceab85cefd58f275a0ce951e22a35f6d1e0f6e52482c6de00de038cc16); the figures are in build/system/fft.json. Verdict of the command: PASS.
+Written by `drsar fft --mc 30 --seed 11` at commit e5c226254016 (specification sha256 d1aa41fb88873de3a79a4498a5b1466e124d4365794ad3976ffce3c409272daf); the figures are in build/system/fft.json. Verdict of the command: PASS.
 
 What this is: a behavioural model of the converter, run in numpy, not a circuit simulation and not an extracted view. The DAC's weights come from nodal analysis of the specification's capacitors with one Monte Carlo draw of capacitor mismatch per die (the kit's cap_mim_m3_1 mismatch model, binding, and 5 % on every capacitor, stress); each comparator is a threshold with its input-referred noise and a residual offset, the sampled kT/C noise is added, every sample is converted twice (offset double conversion) and the LMS of Nunes Section II-B learns the weights from the decisions. Each of 30 draws (seed 11) per mismatch case runs at every sign-off corner (tt, ss, ff) with noise off and on, and a coherent 512-point FFT (bin 53, fin 1.035 MHz, fs 10 MS/s, -1.0 dBFS) gives ENOB, SNDR, SFDR and THD. Every figure here is behavioural, not extracted: no figure on this page is a sign-off of the extracted converter.
 
@@ -24,7 +24,7 @@ Each is a term of the command's verdict.
 
 | term | verdict | detail |
 |---|---|---|
-| sine_fit | PASS | 1440 records: FFT SNDR against the four-parameter sine fit within 0.0803 dB (tolerance 0.3 dB) |
+| sine_fit | PASS | 1440 records: FFT against the sine fit (SNDR: four-parameter fit; SFDR, THD: direct sum over its residual) within sndr_db 0.0803 dB, sfdr_db 0.0000 dB, thd_db 0.0000 dB (tolerance 0.3 dB) |
 | lms | PASS | 360 loops converged; largest mu_w lambda_max 0.131 (< 2) |
 | noise | PASS | noise-only SNDR from the FFT against the sum of the noise powers measured apart (comparators, all): largest difference 0.144 dB (ff, all; tolerance 0.3 dB) |
 | rows | PASS | the binding rows' model figures meet their limits |
@@ -108,8 +108,8 @@ units and margin: units of the smallest switched step.
 - budgets.comparators.comp3.noise: <= 860.0 uV. Derivation: See the comment above [budgets.comparators.comp1.noise]: power-optimal allocation, ENOB row + 0.2 bit at ss. Source: system model, power-optimal noise allocation (drsar budget); drsar requirements, binding rows (ENOB); Nunes Section II-C.
 - budgets.comparators.comp3.energy: <= 1.5e-13 J. Derivation: comp4's 140 fJ + kappa (1/(0.86 mV)^2 - 1/(2.6 mV)^2) = 149.8 fJ, rounded up to 150 fJ; see the comment above. Source: system model, power split (drsar budget); drsar requirements, binding rows (power); Nunes Table I.
 - budgets.comparators.comp4.noise: <= 2600.0 uV. Derivation: See the comment above [budgets.comparators.comp1.noise]: the low end of the range comparator 4's flat optimum visits. Source: system model, power-optimal noise allocation (drsar budget); drsar requirements, binding rows (ENOB); Nunes Section II-C.
-- budgets.power.dac: <= 3.8e-11 J. Derivation: DAC energy per sample from the references at the worst corner (ff, 34.77 pJ in the model) plus 10 % for extracted parasitics; see the comment above. Source: system model, power split (drsar budget, drsar.system.energy); drsar requirements, binding rows (power).
-- budgets.power.rest: <= 0.000178 W. Derivation: 600 uW - 10 MS/s x 38 pJ (DAC) - 10 MS/s x 4.20 pJ (comparators 1-4 at their energy limits) = 178 uW for the bootstrapped switches, the delay and the SAR logic together, at every corner. Source: system model, power split (drsar budget); drsar requirements, binding rows (power).
+- budgets.power.dac: <= 3e-11 J. Derivation: DAC energy per sample from the references at the worst corner (ff, 26.76 pJ in the model) plus 10 % for extracted parasitics, rounded up to 30 pJ; see the comment above. Source: system model, power split (drsar budget, drsar.system.energy, drsar energy-check); drsar requirements, binding rows (power).
+- budgets.power.rest: <= 0.000258 W. Derivation: 600 uW - 10 MS/s x 30 pJ (DAC) - 10 MS/s x 4.20 pJ (comparators 1-4 at their energy limits) = 258 uW for the bootstrapped switches, the delay and the SAR logic together, at every corner. Source: system model, power split (drsar budget); drsar requirements, binding rows (power).
 - budgets.offsets.comp4_comp3: <= 7900.0 uV. Derivation: Largest difference between comparators 4 and 3 (steps 6 \| 7) keeping the ENOB and SFDR rows; see the comment above. Source: system model, offset difference per comparator boundary (drsar budget); drsar requirements, binding rows (ENOB, SFDR, offset difference).
 - budgets.offsets.comp3_comp2: <= 3400.0 uV. Derivation: Largest difference between comparators 3 and 2 (steps 9 \| 10) keeping the ENOB and SFDR rows; see the comment above. Source: system model, offset difference per comparator boundary (drsar budget); drsar requirements, binding rows (ENOB, SFDR, offset difference).
 - budgets.offsets.comp2_comp1: <= 3800.0 uV. Derivation: Largest difference between comparators 2 and 1 (steps 12 \| 13) keeping the ENOB and SFDR rows; see the comment above. Source: system model, offset difference per comparator boundary (drsar budget); drsar requirements, binding rows (ENOB, SFDR, offset difference).
@@ -145,3 +145,5 @@ enob_hist.png: ENOB after calibration of every kit-mismatch draw (30) at every c
 - the extracted weights (drsar fft --extracted): wait for the DAC layout; every figure above uses the weights of the specification's capacitors
 - the major-carry codes at transistor level: wait for the converter
 - no figure here is from an extracted netlist or a transistor-level run of the converter
+- the noise check's kT/C-alone case is recorded in build/system/fft.json, not judged: 40 uV of kT/C only partly dithers the smallest step, and neither quantisation estimate predicts that case to the check's tolerance (drsar/system/noisecheck.py); the cases judged are comparators alone and everything on
+- the stretch sample-rate rows (17.5 MS/s with ODC, 35 MS/s with frozen weights): the model has no time; the frozen-weight, ODC-off figures above are that mode's ENOB at 10 MS/s
