@@ -15,8 +15,6 @@ decisions afterwards (drsar.system.lms).
 from __future__ import annotations
 
 from dataclasses import dataclass
-from typing import Callable
-
 import numpy as np
 
 from . import dac
@@ -24,7 +22,7 @@ from . import dac
 
 @dataclass(frozen=True)
 class Die:
-    """One mismatch draw of both sides of the DAC at one corner."""
+    """One mismatch draw of both sides of the DAC at one corner (drsar.system.model draws and builds it)."""
     pos: dac.Array
     neg: dac.Array
     steps: dac.Steps          # differential step weights of this draw
@@ -39,23 +37,6 @@ class Comparators:
     sigma: np.ndarray
     offset: np.ndarray
     of_step: np.ndarray
-
-
-def make_die(nominal: dac.Array, vref: float, temp_c: float, rng: np.random.Generator | None = None,
-             rel_sigma: Callable[[str, float], float] | None = None) -> Die:
-    """A die: each capacitor of each side (C_B and C_P too) multiplied by 1 + rel_sigma(name, C) z, z standard
-    normal from rng; rng None or rel_sigma None gives the nominal array on both sides."""
-    sides = []
-    for _ in range(2):
-        if rng is None or rel_sigma is None:
-            sides.append(nominal)
-            continue
-        names = list(nominal.caps)
-        z = rng.standard_normal(len(names))
-        sides.append(nominal.scaled({n: 1.0 + rel_sigma(n, nominal.caps[n]) * zi for n, zi in zip(names, z)}))
-    pos, neg = sides
-    var = dac.ktc_variance(pos, temp_c) + dac.ktc_variance(neg, temp_c)
-    return Die(pos=pos, neg=neg, steps=dac.steps(pos, neg), vref=vref, sigma_ktc=float(np.sqrt(var)))
 
 
 def sample(x: np.ndarray, die: Die, rng: np.random.Generator, noise: bool) -> np.ndarray:

@@ -16,7 +16,7 @@ the same figures on any number of workers.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -54,7 +54,6 @@ class Settings:
     offset_pattern: np.ndarray    # V, each comparator's residual offset on even draws (mirrored on odd ones)
     stress_sigma: float
     mim: kit.MimMismatch | None = None
-    extra: dict = field(default_factory=dict)
 
     @property
     def fin(self) -> float:

@@ -92,6 +92,14 @@ It exits 1 when DRC, LVS, the port order or the guard ring fail (these are never
 figure misses and is not on the unmet list; it exits 2 when an input could not be read. No limit is ever
 revised: a figure that misses goes on the unmet list with its best value.
 
+`drsar fft` judges the model: it exits 1 when one of its checks fails (the FFT's SNDR, SFDR and THD against a
+sine fit of the same record, the LMS's convergence and stability, the noise-only SNDR against the noise powers
+measured apart) or when the model, with every block at its derived limit, misses the binding ENOB or SFDR row
+(the derived limits of `[budgets]` are meant to keep them). Its figures are behavioural: the binding rows stay
+on the unmet list until the extracted converter meets them. `drsar plan` exits 1 on a redundancy gap, `drsar
+weights` and `drsar energy-check` on a figure past their tolerance, `drsar budget` when `[budgets]` no longer
+follow from the model; tests hold each of these on planted cases just past their limits.
+
 ## The unmet list
 
 `spec/unmet.toml` is the one list of unmet rows; `drsar unmet` prints it (CI prints it at the end). It holds
@@ -101,6 +109,11 @@ limit, each with its reason and best figure. `drsar unmet --check` (part of `mak
 misses and is not listed, or when a listed figure now passes.
 
 ## The system model
+
+`make bench-model` (a benchmark, not a test) at commit acccf203f5e6 on 8 cores: 3.4 million conversions per
+second and 105 000 LMS updates per second on one core (642 000 per loop when a draw's six loops run as one
+batch); `drsar fft --mc 200 --seed 11` took 46.8 s wall (least ENOB 10.61 bit, least SFDR 77.2 dB over 200
+kit-mismatch draws at three corners).
 
 `drsar fft` converts with the planned DAC (or one mismatch draw of it) in numpy: 14 decisions per conversion, the
 first before any capacitor switches, each later one switching the capacitor `[dac.switching]` names; each decision
