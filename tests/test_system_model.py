@@ -15,7 +15,7 @@ import pytest
 import treecopy
 from drsar import spec as specmod
 from drsar.errors import DrsarError
-from drsar.system import converter as cv, dac, fft, lms, model, spectrum
+from drsar.system import converter as cv, dac, fft, lms, model, spectrum, stats
 
 NOISE = np.array([1.0e-3, 0.53e-3, 0.86e-3, 2.6e-3])
 
@@ -217,6 +217,9 @@ def test_lms_schedule_errors(spec):
 # --------------------------------------------------------------------------------------------- picking, seeds
 @pytest.mark.parametrize("order", [1, -1])
 def test_pick_least_and_greatest_in_both_orders(order):
+    """stats.pick is every pick of the system model's reports and checks (fft's rows, distributions, LMS check;
+    budget's corners and rows; the noise check's largest difference)."""
+    assert fft.pick is stats.pick and fft.distribution is stats.distribution
     vals = [(10.6, {"draw": 0}), (10.4, {"draw": 1}), (10.9, {"draw": 2})][::order]
     assert fft.pick(vals, "min") == (10.4, {"draw": 1})
     assert fft.pick(vals, "max") == (10.9, {"draw": 2})

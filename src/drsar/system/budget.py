@@ -43,6 +43,7 @@ import numpy as np
 from ..errors import DrsarError
 from ..paths import system_dir
 from . import converter as cv, energy, model
+from .stats import pick
 
 MARGIN_BIT = 0.2
 PROXY_DRAWS = 8
@@ -132,8 +133,8 @@ def kkt_spread(a: np.ndarray, sigma: np.ndarray, n: np.ndarray) -> np.ndarray:
 
 
 def worst_corner(st: model.Settings, sigma: np.ndarray) -> model.Corner:
-    enobs = [(Proxy(st, c, draws=2).enob(sigma), i) for i, c in enumerate(st.corners)]
-    return st.corners[min(enobs)[1]]
+    enobs = [(Proxy(st, c, draws=2).enob(sigma), {"corner": i}) for i, c in enumerate(st.corners)]
+    return st.corners[pick(enobs, "min")[1]["corner"]]
 
 
 def allocate(spec: dict, start: np.ndarray | None = None, steps: int = FIXED_POINT_STEPS) -> dict:
@@ -186,7 +187,7 @@ def rows_hold(spec: dict, st: model.Settings, offsets: np.ndarray, draws: int = 
                 return {"enob": float("-inf"), "sfdr_db": float("-inf"), "ok": False}
             enob.append(r["modes"]["after"]["enob"])
             sfdr.append(r["modes"]["after"]["sfdr_db"])
-    e, s = min(enob), min(sfdr)
+    e, s = pick([(v, {}) for v in enob], "min")[0], pick([(v, {}) for v in sfdr], "min")[0]
     ok = e >= float(spec["rows"]["enob"]["limit"]) and s >= float(spec["rows"]["sfdr"]["limit"]) + SFDR_MARGIN_DB
     return {"enob": e, "sfdr_db": s, "ok": ok}
 
@@ -266,7 +267,7 @@ def power_split(spec: dict, st: model.Settings, noise: np.ndarray) -> dict:
         p_comp = float(np.dot(n, e_comp)) * fs
         per[c] = {"dac_W": p_dac, "comparators_W": p_comp, "left_W": row - p_dac - p_comp,
                   "dac_cm_from_supply_extra_W": (d["e_cm_from_supply_J"] - d["e_cm_sourced_J"]) * fs}
-    least = min(per, key=lambda c: per[c]["left_W"])
+    least = pick([(r["left_W"], {"corner": c}) for c, r in per.items()], "min")[1]["corner"]
     return {"fs": fs, "row_W": row, "decisions_per_sample": n.tolist(), "kappa_JV2": kappa,
             "comparator_energy_J": dict(zip(st.comp_names, e_comp)), "dac": dac_e, "corners": per,
             "least_left_corner": least, "least_left_W": per[least]["left_W"]}
@@ -330,7 +331,7 @@ def compare(spec: dict, derived: dict) -> list[str]:
             probs.append(f"budgets.comparators.{name}.energy: the specification's {have:.4g} J is not the model's "
                          f"{e:.4g} J rounded up to 10 fJ ({want:.4g} J)")
     dac_lim = b["power"]["dac"]["limit"]
-    worst_dac = max(d["e_refs_J"] for d in pw["dac"].values())
+    worst_dac = pick([(d["e_refs_J"], {}) for d in pw["dac"].values()], "max")[0]
     probs.append(_band("budgets.power.dac", dac_lim, worst_dac, 1.0, 1.15))   # room for extracted parasitics
     e_lim = [b["comparators"][n]["energy"]["limit"] if n != "comp4" else spec["cells"]["comp4"]["limits"]["energy"]["limit"]
              for n in names]

@@ -30,6 +30,7 @@ from ..errors import DrsarError
 from ..paths import repo_root, system_dir
 from ..tools import git_commit, sha256_file
 from . import model, noisecheck, sinefit, sweep
+from .stats import distribution, pick  # noqa: F401  (pick: the rows' and the checks' worst)
 
 FIGURES = ("enob", "sndr_db", "sfdr_db", "thd_db")
 # for each figure, which end is the worse one (THD in dB: the greater is worse)
@@ -37,28 +38,7 @@ WORSE = {"enob": "min", "sndr_db": "min", "sfdr_db": "min", "thd_db": "max"}
 ROWS = {"enob": ("enob", "rows.enob"), "sfdr": ("sfdr_db", "rows.sfdr"), "enob_stretch": ("enob", "rows.enob_stretch")}
 
 
-# --------------------------------------------------------------------------------------------- picking
-def pick(values: list[tuple[float, dict]], end: str) -> tuple[float, dict]:
-    """The least (end 'min') or greatest (end 'max') value with its key; the first one on a tie."""
-    if not values:
-        raise DrsarError("no values to pick from")
-    if end not in ("min", "max"):
-        raise DrsarError(f"unknown end {end!r}")
-    best = values[0]
-    for v in values[1:]:
-        if (v[0] < best[0]) if end == "min" else (v[0] > best[0]):
-            best = v
-    return best
-
-
-def distribution(values: list[tuple[float, dict]], worse: str) -> dict:
-    """min, p5, median, max of the values, and where the worse end lies."""
-    x = np.array([v for v, _ in values], dtype=float)
-    w = pick(values, worse)
-    return {"n": int(x.size), "min": float(x.min()), "p5": float(np.percentile(x, 5)),
-            "median": float(np.median(x)), "max": float(x.max()), "worse": worse, "worst": w[0], "worst_at": w[1]}
-
-
+# --------------------------------------------------------------------------------------------- summaries
 def summarise(loops: list[dict]) -> dict:
     """{mismatch: {mode: {noise: {figure: distribution}}}} over draws and corners."""
     out: dict = {}
@@ -130,14 +110,15 @@ def sine_fit_check(loops: list[dict]) -> dict:
 
 def lms_check(loops: list[dict]) -> dict:
     div = [lp for lp in loops if lp["diverged"]]
-    stab = max(lp["stability"] for lp in loops)
+    stab = pick([(lp["stability"], {}) for lp in loops], "max")[0]
     why = []
     if div:
         why.append(f"{len(div)} loop(s) diverged (first: {div[0]['mismatch']} draw {div[0]['draw']} {div[0]['corner']} "
                    f"noise {div[0]['noise']})")
     if not stab < 2:
         why.append(f"mu_w lambda_max = {stab:.3f} is not below 2")
-    worst_err = max(lp["weight_error"] for lp in loops if not lp["diverged"]) if len(div) < len(loops) else None
+    live = [(lp["weight_error"], {}) for lp in loops if not lp["diverged"]]
+    worst_err = pick(live, "max")[0] if live else None
     return {"verdict": "fail" if why else "pass", "loops": len(loops), "diverged": len(div),
             "max_mu_lambda": stab, "max_weight_error_units": worst_err,
             "detail": "; ".join(why) or f"{len(loops)} loops converged; largest mu_w lambda_max {stab:.3f} (< 2)"}

@@ -26,6 +26,7 @@ from __future__ import annotations
 import numpy as np
 
 from . import converter as cv, model, spectrum
+from .stats import pick
 
 RECORDS = 32
 TOL_DB = 0.3
@@ -83,9 +84,10 @@ def at_corner(st: model.Settings, corner: model.Corner, rng: np.random.Generator
 def run(st: model.Settings, seed: int = 0) -> dict:
     rngs = model.seed_streams(seed, "noise_check", 0, len(st.corners))
     corners = {c.name: at_corner(st, c, rng) for c, rng in zip(st.corners, rngs)}
-    diffs = [(abs(cs["diff_db"]), c, name) for c, r in corners.items() for name, cs in r["cases"].items()
-             if name in JUDGED]
-    worst = max(diffs)
+    diffs = [(abs(cs["diff_db"]), {"corner": c, "case": name}) for c, r in corners.items()
+             for name, cs in r["cases"].items() if name in JUDGED]
+    d, at = pick(diffs, "max")
+    worst = (d, at["corner"], at["case"])
     ok = worst[0] <= TOL_DB
     return {"verdict": "pass" if ok else "fail", "tolerance_db": TOL_DB, "records": RECORDS, "corners": corners,
             "judged": list(JUDGED), "worst": {"diff_db": worst[0], "corner": worst[1], "case": worst[2]},
