@@ -255,20 +255,40 @@ def test_rc_worst_net_picked_in_both_orders(order):
     assert pex.worst_deviation(pex.compare_nets({"A": 1.0}, {"A": 1.0, "Z": 1.0})) == float("inf")
 
 
-def test_res_ext_rewrite_keeps_each_cap_once():
-    """Magic's extresist output of the small test inverter: each rnode carries a share of the net's coupling
-    sum (the double count); the rewrite puts the net's substrate cap on the rnodes and removes it from the node
-    line, so each net's total is its substrate cap plus its coupling caps, once."""
-    ext, res = case("flow_rc_inv_ext.txt"), case("flow_rc_inv_res_ext.txt")
+def magic_rc_output(tmp: Path, drop_label: str | None = None) -> tuple[str, str]:
+    """Magic's own .ext and extresist .res.ext (before drsar's rewrite) of comp4, drawn by drsar's generator in a
+    temporary folder and extracted there (drsar.flow.pex.rc_extraction keeps Magic's files as *.magic); with
+    drop_label, that net's label is removed first, so Magic kills its node. Made at test time: extraction output
+    is never committed."""
+    from drsar import spec as specmod
+    from drsar.layout import build
+    gds = build.write_gds("comp4", tmp / "comp4.gds")
+    if drop_label:
+        lib = gdstk.read_gds(str(gds))
+        top = next(c for c in lib.cells if c.name == "comp4")
+        gone = [lab for lab in top.labels if lab.text == drop_label]
+        assert gone, drop_label
+        top.remove(*gone)
+        lib.write_gds(str(gds))
+    rundir = tmp / "rc"
+    pex.rc_extraction(specmod.load(), gds, "comp4", rundir)
+    return (rundir / "comp4.ext.magic").read_text(), (rundir / "comp4.res.ext.magic").read_text()
+
+
+def test_res_ext_rewrite_keeps_each_cap_once(tmp_path):
+    """Magic's extresist output of comp4: each rnode carries a share of the net's coupling sum (the double
+    count); the rewrite puts the net's substrate cap on the rnodes and removes it from the node line, so each
+    net's total is its substrate cap plus its coupling caps, once."""
+    ext, res = magic_rc_output(tmp_path)
     new_ext, new_res, rec = pex.rewrite_res_ext(ext, res)
-    assert rec["OUT"]["magic_rnode_sum_aF"] == pytest.approx(rec["OUT"]["coupling_aF"], rel=1e-5)
+    assert rec["OUTP"]["magic_rnode_sum_aF"] == pytest.approx(rec["OUTP"]["coupling_aF"], rel=1e-5)
     sums: dict[str, float] = {}
     for line in new_res.splitlines():
         f = line.split()
         if f and f[0] == "rnode":
             net = pex.net_of(f[1].strip('"'))
             sums[net] = sums.get(net, 0.0) + float(f[3])
-    for net in ("OUT", "IN", "VDD"):
+    for net in ("OUTP", "INP", "VDD", "xp"):
         assert sums[net] == pytest.approx(rec[net]["substrate_aF"], rel=1e-5)
     for line in new_ext.splitlines():
         f = line.split()
@@ -290,18 +310,22 @@ def test_res_ext_rewrite_renames_a_killed_net():
     assert 'node "a_1#" 10 0 0 0' in new_ext and 'cap "a_1#" "OUT" 40' in new_ext
 
 
-def test_res_ext_rewrite_real_killed_net():
-    """Magic's extresist output of the test inverter with its output net unlabelled: Magic kills the node
-    a_88_0# (and names its subnodes a_88_0.tK), which drops its substrate and coupling caps; the rewrite gives
-    the nearest subnode the net's name back, so the coupling caps of the .ext stay, once."""
-    ext, res = case("flow_rc_killed_ext.txt"), case("flow_rc_killed_res_ext.txt")
-    assert 'killnode "a_88_0#"' in res
+def test_res_ext_rewrite_real_killed_net(tmp_path):
+    """Magic's extresist output of comp4 with the label of its net ro removed: Magic kills that net's node
+    (naming its subnodes <node>.tK), which drops its substrate and coupling caps; the rewrite gives the nearest
+    subnode the net's name back, so the coupling caps of the .ext stay, once."""
+    ext, res = magic_rc_output(tmp_path, drop_label="ro")
+    killed = [line.split('"')[1] for line in res.splitlines() if line.startswith("killnode ")]
+    assert len(killed) == 1, killed
+    name = killed[0]
+    stem = name.rstrip("#")
+    subnodes = [l for l in res.splitlines() if l.startswith(f'rnode "{stem}.')]
     new_ext, new_res, rec = pex.rewrite_res_ext(ext, res)
-    assert rec["a_88_0#"]["killed"] and rec["a_88_0#"]["renamed"] and rec["a_88_0#"]["subnodes"] == 2
-    assert "killnode" not in new_res and 'rnode "a_88_0#"' in new_res
-    caps = [float(l.split()[3]) for l in new_res.splitlines() if l.startswith('rnode "a_88_0')]
-    assert sum(caps) == pytest.approx(rec["a_88_0#"]["substrate_aF"], rel=1e-5)
-    assert pex.net_of("a_88_0.t1", {"a_88_0#": 1}) == "a_88_0#" and pex.net_of("OUT.n3") == "OUT"
+    assert rec[name]["killed"] and rec[name]["renamed"] and rec[name]["subnodes"] == len(subnodes) >= 2
+    assert "killnode" not in new_res and f'rnode "{name}"' in new_res
+    caps = [float(l.split()[3]) for l in new_res.splitlines() if l.startswith(f'rnode "{stem}')]
+    assert sum(caps) == pytest.approx(rec[name]["substrate_aF"], rel=1e-5)
+    assert pex.net_of(f"{stem}.t1", {name: 1}) == name and pex.net_of("OUTP.n3") == "OUTP"
 
 
 @pytest.mark.parametrize("res", ['bogus line\n', 'rnode "x.n0" 0\n', 'rnode x.n0 0 1 2 3 0\n',

@@ -10,5 +10,8 @@ tools' own output files, renamed so that .gitignore does not hide them; machine 
 | flow_magic_listall_errors.txt | the `drc listall why` report written by tcl/drc.tcl for the same layout |
 | flow_klayout_mr_clean_lyrdb.xml, flow_klayout_mr_errors_lyrdb.xml | sky130A_mr.drc reports (rule list shortened to three categories; the clean one is the error one with its items removed) |
 | flow_netgen_{ok,w,short,pin}.out.txt / .json | netgen LVS report and JSON: clean; W just past the tolerance (property error); two nets shorted in the reference; an extra reference pin |
-| flow_rc_inv_ext.txt, flow_rc_inv_res_ext.txt | Magic .ext and extresist .res.ext, every net labelled |
-| flow_rc_killed_ext.txt, flow_rc_killed_res_ext.txt | the same with the output net unlabelled (Magic kills its node) |
+
+Magic's .ext and extresist .res.ext (the input of the RC rewrite, drsar.flow.pex.rewrite_res_ext) are not kept
+here: extraction output is never committed. tests/test_flow_parsers.py makes them at test time from comp4, drawn
+by drsar's generator in a temporary folder, with every net labelled and with one internal net's label removed
+(Magic then kills its node).
