@@ -66,7 +66,7 @@ from ..bench.run import _rel, parse_meas
 from ..errors import DrsarError
 from ..paths import repo_root, system_dir
 from . import converter as cv, dac, energy, model
-from .proof import ROFF, _farad, run_deck
+from .proof import ROFF, _farad, comparison_table, run_deck
 
 COMMAND = "drsar energy-check"
 TOL = 1e-3
@@ -317,14 +317,7 @@ def check(spec: dict, folder_root: Path, inputs=INPUTS, tol: float = TOL) -> dic
 
 # --------------------------------------------------------------------------------------------- the command
 def _table(res: dict) -> str:
-    rows = [f"{'item':18} {'model':>14} {'ngspice':>14} {'error':>10}"]
-    for part in res["parts"].values():
-        for name, i in part["items"].items():
-            m = "-" if i["model"] is None else f"{i['model']:.6e}"
-            s = "-" if i["ngspice"] is None else f"{i['ngspice']:.6e}"
-            e = "-" if i["rel_error"] is None else f"{i['rel_error']:+.2e}"
-            rows.append(f"{name:18} {m:>14} {s:>14} {e:>10} {'ok' if i['pass'] else 'FAIL'}")
-    return "\n".join(rows)
+    return comparison_table(list(res["parts"].values()), 18, 6, "error")
 
 
 def main(spec: dict, outdir: Path | None = None) -> int:

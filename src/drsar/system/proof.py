@@ -198,15 +198,21 @@ def judge(arr: dac.Array, res: dict, tol: float) -> dict:
 
 
 # --------------------------------------------------------------------------------------------- the command
-def _table(result: dict) -> str:
-    rows = [f"{'item':8} {'model':>14} {'ngspice':>14} {'rel error':>11}"]
-    for part in ("capacitors", "gain"):
-        for name, i in result[part]["items"].items():
-            m = "-" if i["model"] is None else f"{i['model']:.8e}"
-            s = "-" if i["ngspice"] is None else f"{i['ngspice']:.8e}"
+def comparison_table(parts: list[dict], name_width: int, digits: int, error_head: str) -> str:
+    """The rows of model against ngspice of every part's items (the printout of drsar weights and drsar
+    energy-check)."""
+    rows = [f"{'item':{name_width}} {'model':>14} {'ngspice':>14} {error_head:>11}"]
+    for part in parts:
+        for name, i in part["items"].items():
+            m = "-" if i["model"] is None else f"{i['model']:.{digits}e}"
+            s = "-" if i["ngspice"] is None else f"{i['ngspice']:.{digits}e}"
             e = "-" if i["rel_error"] is None else f"{i['rel_error']:+.2e}"
-            rows.append(f"{name:8} {m:>14} {s:>14} {e:>11} {'ok' if i['pass'] else 'FAIL'}")
+            rows.append(f"{name:{name_width}} {m:>14} {s:>14} {e:>11} {'ok' if i['pass'] else 'FAIL'}")
     return "\n".join(rows)
+
+
+def _table(result: dict) -> str:
+    return comparison_table([result["capacitors"], result["gain"]], 8, 8, "rel error")
 
 
 def main(spec: dict, outdir: Path | None = None) -> int:
