@@ -10,6 +10,7 @@ import gdstk
 import pytest
 
 from drsar.errors import DrsarError
+from drsar import netlist
 from drsar.flow import drc, guardring, lvs, magic, pex
 
 CASES = Path(__file__).parent / "cases"
@@ -180,9 +181,9 @@ def test_black_boxes_of_own_cells_fail():
 
 def test_subckt_ports_read_as_written():
     text = ".subckt comp4 VDD VSS CLK\n+ INP INN\n+ OUTP OUTN READY\nX1 a b c d m w=1\n.ends\n"
-    assert magic.subckt_ports(text, "comp4", "t") == ["VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN", "READY"]
+    assert netlist.subckt_ports(text, "comp4", "t") == ["VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN", "READY"]
     with pytest.raises(DrsarError, match="no '.subckt comp4'"):
-        magic.subckt_ports(".subckt other A B\n.ends\n", "comp4", "t")
+        netlist.subckt_ports(".subckt other A B\n.ends\n", "comp4", "t")
 
 
 # ----------------------------------------------------------------------------------------------- Magic runs

@@ -6,6 +6,7 @@ from pathlib import Path
 import jinja2
 
 from . import cells, spec as specmod
+from .errors import DrsarError
 from .paths import TEMPLATES, cell_dir
 
 # Source/drain extension of a one-finger device as the layout draws it (contact 0.17 + 2 x 0.06 enclosure
@@ -45,3 +46,18 @@ def write(spec: dict, cell: str, corner: str, outdir: Path | None = None) -> lis
     from .bench import decks  # benches render from the same spec and templates
     out += decks.write_benches(spec, cell, corner, out[0], outdir or out[0].parent)
     return out
+
+
+def subckt_ports(text: str, name: str, where: str) -> list[str]:
+    """The port list of `.subckt name ...` exactly as written (continuation lines joined, parameters dropped)."""
+    lines: list[str] = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == name:
+            return [t for t in tok[2:] if "=" not in t]
+    raise DrsarError(f"{where}: no '.subckt {name}' line")

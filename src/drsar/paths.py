@@ -60,3 +60,18 @@ def kit_file(process: str, rel: str) -> Path:
     if not p.is_file():
         raise DrsarError(f"kit file missing: $PDK_ROOT/{process}/{rel}")
     return p
+
+
+def rel(p: Path | str) -> str:
+    """A path as the project writes it into reports: relative to the build folder (as build/...) or to the
+    checkout, never a machine path; a path outside both is given by its name only."""
+    p = Path(p)
+    if not p.is_absolute():
+        return str(p)
+    for base, prefix in ((build_dir(), "build"), (repo_root(), "")):
+        try:
+            r = p.resolve().relative_to(base.resolve())
+            return str(Path(prefix) / r) if prefix else str(r)
+        except (ValueError, OSError):
+            continue
+    return p.name

@@ -24,7 +24,8 @@ from typing import Any
 
 from . import spec as specmod
 from .errors import DrsarError
-from .paths import build_dir, repo_root
+from .paths import build_dir, rel, repo_root
+from .units import show
 from .tools import git_commit
 
 COMMAND = "drsar signoff {cell}"
@@ -46,8 +47,6 @@ INPUTS = {
     "schematic": "bench/schematic.json",
     "extracted": "bench/extracted.json",
 }
-# display units: SI unit -> (shown unit, scale)
-DISPLAY = {"J": ("fJ", 1e15), "V": ("mV", 1e3), "s": ("ns", 1e9), "W": ("uW", 1e6), "F": ("fF", 1e15)}
 # names of the reference's Table I values (spec [comparators.<cell>].reference) -> the cell's limit names
 REFERENCE_FIGURES = {"energy_J": "energy", "offset_V": "offset_sigma", "noise_V": "noise"}
 
@@ -59,20 +58,6 @@ def term_names(spec: dict) -> list[str]:
 # ------------------------------------------------------------------------------------------------ reading
 def input_path(cell: str, key: str) -> Path:
     return build_dir() / cell / INPUTS[key]
-
-
-def rel(p: Path | str) -> str:
-    """A path as the project writes it: relative to the checkout or the build folder, never a machine path."""
-    p = Path(p)
-    if not p.is_absolute():
-        return str(p)
-    for base, prefix in ((build_dir(), "build"), (repo_root(), "")):
-        try:
-            r = p.resolve().relative_to(base.resolve())
-            return str(Path(prefix) / r) if prefix else str(r)
-        except (ValueError, OSError):
-            continue
-    return p.name
 
 
 def load_results(spec: dict, cell: str) -> dict:
@@ -395,13 +380,6 @@ def judge(spec: dict, cell: str, results: dict, unmet: list[dict] | None = None)
 
 
 # ------------------------------------------------------------------------------------------------ writing
-def show(value: float | None, unit: str) -> str:
-    if value is None:
-        return "not measured"
-    u, k = DISPLAY.get(unit, (unit, 1.0))
-    return f"{value * k:.4g} {u}"
-
-
 def gds_area(cell: str) -> tuple[float, str] | None:
     """Area (mm2) of the top cell's bounding box in build/<cell>/<cell>.gds, or None when there is no GDS."""
     p = build_dir() / cell / f"{cell}.gds"

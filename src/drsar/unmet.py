@@ -21,24 +21,17 @@ from typing import Any
 
 from . import spec as specmod
 from .errors import DrsarError
+from .units import show
 from .paths import build_dir, repo_root
 
 KINDS = ("binding row", "stretch row", "figure", "limit", "command", "cell", "feature", "proof", "fault",
          "layout", "extraction", "next release")
 REQUIRED = ("id", "kind", "what", "reason", "best")
-DISPLAY = {"J": ("fJ", 1e15), "V": ("mV", 1e3), "s": ("ns", 1e9), "W": ("uW", 1e6), "mm2": ("mm2", 1.0),
-           "S/s": ("MS/s", 1e-6)}
+
 
 
 def default_path() -> Path:
     return repo_root() / "spec" / "unmet.toml"
-
-
-def show(value: float, unit: str) -> str:
-    if unit == "V" and abs(value) >= 0.1:
-        return f"{value:.4g} V"
-    u, k = DISPLAY.get(unit, (unit, 1.0))
-    return f"{value * k:.4g} {u}"
 
 
 def resolve(spec: dict, ref: str) -> Any:

@@ -22,7 +22,7 @@ from pathlib import Path
 
 from .. import cells, netlist, spec as specmod, tools
 from ..errors import DrsarError
-from ..paths import cell_dir, kit_file, repo_root
+from ..paths import cell_dir, kit_file, rel, repo_root
 from . import decks
 
 VIEWS = ("schematic", "extracted")
@@ -171,41 +171,19 @@ def mc_stats(offsets: list[float], confidence: float) -> dict:
 
 
 # ----------------------------------------------------------------------------------------------- netlists
-def subckt_ports(text: str, name: str, where: str) -> list[str]:
-    """The port list of `.subckt name ...` (continuation lines joined)."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
-        tok = line.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == name:
-            return [t for t in tok[2:] if "=" not in t]
-    raise DrsarError(f"{where} has no '.subckt {name}'")
-
-
 def dut_netlist(cell: str, extracted: bool) -> Path:
     mod = cells.get(cell)
     if extracted:
         path = cell_dir(cell) / "pex" / f"{cell}_pex.spice"
         if not path.is_file():
-            raise DrsarError(f"the extracted netlist {_rel(path)} is missing: run `make pex` first")
+            raise DrsarError(f"the extracted netlist {rel(path)} is missing: run `make pex` first")
     else:
         path = netlist.write_cell(cell)
-    ports = subckt_ports(path.read_text(errors="replace"), mod.NAME, _rel(path))
+    ports = netlist.subckt_ports(path.read_text(errors="replace"), mod.NAME, rel(path))
     if tuple(ports) != tuple(mod.PORTS):
-        raise DrsarError(f"{_rel(path)}: .subckt {mod.NAME} ports {' '.join(ports)} differ from the cell's "
+        raise DrsarError(f"{rel(path)}: .subckt {mod.NAME} ports {' '.join(ports)} differ from the cell's "
                          f"{' '.join(mod.PORTS)}")
     return path
-
-
-def _rel(p: Path) -> str:
-    try:
-        return str(Path(p).resolve().relative_to(repo_root()))
-    except ValueError:
-        return str(p)
 
 
 # ----------------------------------------------------------------------------------------------- running
@@ -229,11 +207,11 @@ def ngspice(folder: Path, deck: Path, raw: Path | None = None) -> str:
     tools.run(cmd, cwd=folder, log=log)
     text = log.read_text(errors="replace")
     if not text.strip():
-        raise DrsarError(f"ngspice wrote no output in {_rel(folder)}")
+        raise DrsarError(f"ngspice wrote no output in {rel(folder)}")
     # an aborted analysis leaves partial data that later `meas` lines still read: never a figure
     bad = re.search(r"Timestep too small|simulation\(s\) aborted|run simulation\(s\) aborted", text)
     if bad:
-        raise DrsarError(f"ngspice stopped an analysis in {_rel(folder)}: '{bad.group(0)}' (see ngspice.log)")
+        raise DrsarError(f"ngspice stopped an analysis in {rel(folder)}: '{bad.group(0)}' (see ngspice.log)")
     return text
 
 
@@ -304,9 +282,9 @@ def main(spec: dict, cell: str, corners: list[str] | None = None, mc: int = 0, s
         try:
             deck = prepare(folder, text, dut_bytes, spinit)
         except OSError as exc:
-            raise DrsarError(f"cannot prepare the run folder {_rel(folder)}: {exc}") from exc
+            raise DrsarError(f"cannot prepare the run folder {rel(folder)}: {exc}") from exc
         log = ngspice(folder, deck)
-        where = _rel(folder / "ngspice.log")
+        where = rel(folder / "ngspice.log")
         if kind == "tran":
             res = tran_figures(parse_meas(log, decks.tran_measures(spec, cell), where), conds[c])
         else:
@@ -336,7 +314,7 @@ def main(spec: dict, cell: str, corners: list[str] | None = None, mc: int = 0, s
         detail.update({"model": cond["corner"]["model"], "vdd": cond["vdd"], "temp": cond["temp"],
                        "conditions": {k: cond[k] for k in ("vcm", "cload", "fclk", "duty", "tedge",
                                                             "vin_decision")},
-                       "meas_cycle": decks.MEAS_CYCLE, "deck": _rel(task[3] / "deck.sp"),
+                       "meas_cycle": decks.MEAS_CYCLE, "deck": rel(task[3] / "deck.sp"),
                        "command": command, "commit": commit})
         if mc:
             samples = [results[("mc", c, i)][1] for i in range(mc)]
@@ -379,10 +357,10 @@ def write_json(cell: str, view: str, dut: Path, dut_bytes: bytes, corners: dict,
     if path.is_file():
         try:
             prev = json.loads(path.read_text())
-            if prev.get("netlist") == _rel(dut) and prev.get("netlist_sha256") == sha:
+            if prev.get("netlist") == rel(dut) and prev.get("netlist_sha256") == sha:
                 old = prev.get("corners", {}) or {}
         except (json.JSONDecodeError, AttributeError):
-            print(f"note: {_rel(path)} was not readable JSON; written anew", file=sys.stderr)
+            print(f"note: {rel(path)} was not readable JSON; written anew", file=sys.stderr)
             old = {}
     merged = dict(old)
     for c, e in corners.items():
@@ -392,7 +370,7 @@ def write_json(cell: str, view: str, dut: Path, dut_bytes: bytes, corners: dict,
                 e[k] = prev[k]
             e["detail"]["mc"] = prev["detail"]["mc"]
         merged[c] = e
-    data = {"cell": cell, "view": view, "command": command, "commit": commit, "netlist": _rel(dut),
+    data = {"cell": cell, "view": view, "command": command, "commit": commit, "netlist": rel(dut),
             "netlist_sha256": sha, "corners": merged}
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".json.tmp")

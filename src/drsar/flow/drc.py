@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .. import tools
 from ..errors import DrsarError
-from ..paths import kit_file
+from ..paths import kit_file, rel
 from . import magic
 
 COUNT_RE = re.compile(r"^Total DRC errors found: (\d+)$")
@@ -122,7 +122,7 @@ def run_magic(spec: dict, gds: Path, cell: str, rundir: Path) -> dict:
         raise DrsarError(f"Magic DRC report missing: {listall}")
     boxes, rules = parse_listall(listall.read_text())
     return {"errors": max(count, boxes), "count_total": count, "listall_areas": boxes, "rules": rules,
-            "report": magic.rel(listall), "log": magic.rel(rundir / "magic_drc.log")}
+            "report": rel(listall), "log": rel(rundir / "magic_drc.log")}
 
 
 def klayout_flags(spec: dict) -> list[str]:
@@ -143,8 +143,8 @@ def run_klayout(spec: dict, gds: Path, cell: str, rundir: Path) -> dict:
     cmd += ["-rd", "thr=1"]
     tools.run(cmd, cwd=rundir, log=rundir / "klayout_drc.log")
     n, per = parse_lyrdb(report, cell)
-    return {"errors": n, "rules": per, "flags": klayout_flags(spec), "report": magic.rel(report),
-            "log": magic.rel(rundir / "klayout_drc.log")}
+    return {"errors": n, "rules": per, "flags": klayout_flags(spec), "report": rel(report),
+            "log": rel(rundir / "klayout_drc.log")}
 
 
 def check(spec: dict, cell: str, gds: Path | None = None, rundir: Path | None = None) -> dict:
@@ -153,7 +153,7 @@ def check(spec: dict, cell: str, gds: Path | None = None, rundir: Path | None = 
     rundir.mkdir(parents=True, exist_ok=True)
     m = run_magic(spec, gds, cell, rundir)
     k = run_klayout(spec, gds, cell, rundir)
-    return {"cell": cell, "gds": magic.rel(gds), "magic": m, "klayout": k,
+    return {"cell": cell, "gds": rel(gds), "magic": m, "klayout": k,
             "not_checked": NOT_CHECKED, "pass": m["errors"] == 0 and k["errors"] == 0}
 
 
@@ -164,5 +164,5 @@ def main(spec: dict, cell: str) -> int:
     res = check(spec, cell, rundir=rundir)
     magic.write_json(out, res)
     print(f"drc {cell}: Magic drc(full) {res['magic']['errors']} errors, KLayout sky130A_mr "
-          f"{res['klayout']['errors']} errors -> {'PASS' if res['pass'] else 'FAIL'} ({magic.rel(out)})")
+          f"{res['klayout']['errors']} errors -> {'PASS' if res['pass'] else 'FAIL'} ({rel(out)})")
     return 0 if res["pass"] else 1

@@ -10,6 +10,7 @@ from pathlib import Path
 import gdstk
 
 from ..errors import DrsarError
+from ..paths import rel
 from . import magic
 
 TAP = (65, 44)
@@ -88,7 +89,7 @@ def check(gds: Path, cell: str) -> dict:
         if outside:
             detail += "; not inside any ring: " + ", ".join(outside[:10]) + (" ..." if len(outside) > 10 else "")
     ok = bool(devices) and bool(rings) and best == len(devices)
-    return {"cell": cell, "gds": magic.rel(Path(gds)), "rings": len(rings), "devices": len(devices),
+    return {"cell": cell, "gds": rel(Path(gds)), "rings": len(rings), "devices": len(devices),
             "enclosed": best, "pass": ok, "detail": detail}
 
 
@@ -99,5 +100,5 @@ def main(spec: dict, cell: str) -> int:
     res = check(magic.default_gds(cell), cell)
     magic.write_json(out, res)
     print(f"guardring {cell}: {res['rings']} ring(s), {res['enclosed']} of {res['devices']} device diffusions "
-          f"enclosed -> {'PASS' if res['pass'] else 'FAIL'} ({magic.rel(out)})")
+          f"enclosed -> {'PASS' if res['pass'] else 'FAIL'} ({rel(out)})")
     return 0 if res["pass"] else 1

@@ -13,7 +13,8 @@ from pathlib import Path
 from .. import spec as specmod
 from .. import tools
 from ..errors import DrsarError
-from ..paths import kit_file
+from ..netlist import subckt_ports
+from ..paths import kit_file, rel
 from . import magic
 
 MATCH = "Circuits match uniquely."
@@ -122,9 +123,9 @@ def compare(spec: dict, gds: Path, ref: Path, cell: str, rundir: Path) -> dict:
     if not ref.is_file():
         raise DrsarError(f"LVS reference netlist not found: {ref} (run `drsar netlist`)")
     rundir.mkdir(parents=True, exist_ok=True)
-    ref_ports = magic.subckt_ports(ref.read_text(), cell, f"reference {ref.name}")
+    ref_ports = subckt_ports(ref.read_text(), cell, f"reference {ref.name}")
     ext = extract(spec, gds, cell, rundir)
-    ext_ports = magic.subckt_ports(ext.read_text(), cell, f"extracted {ext.name}")
+    ext_ports = subckt_ports(ext.read_text(), cell, f"extracted {ext.name}")
     report, js, log = run_netgen(spec, ext, ref, cell, rundir)
     rep = parse_report(report.read_text())
     jsn = read_json(js, cell)
@@ -135,11 +136,11 @@ def compare(spec: dict, gds: Path, ref: Path, cell: str, rundir: Path) -> dict:
                  and jsn["badnets"] == 0 and jsn["badelements"] == 0)
     order_ok = ref_ports == ext_ports and len(ref_ports) > 0
     return {
-        "cell": cell, "gds": magic.rel(gds), "reference": magic.rel(ref), "extracted": magic.rel(ext),
+        "cell": cell, "gds": rel(gds), "reference": rel(ref), "extracted": rel(ext),
         "netgen": {"match": rep["match"], "final": rep["final"], "property_errors": property_errors,
                    "pins_ok": pins_ok, "netlists_do_not_match": rep["no_match"], "black_box": black,
                    "properties": jsn["properties"], "badnets": jsn["badnets"], "badelements": jsn["badelements"],
-                   "report": magic.rel(report), "json": magic.rel(js)},
+                   "report": rel(report), "json": rel(js)},
         "port_order": {"reference": ref_ports, "extracted": ext_ports, "ok": order_ok},
         "pass": bool(netgen_ok and order_ok),
     }
@@ -165,5 +166,5 @@ def main(spec: dict, cell: str) -> int:
     magic.write_json(out, res)
     n = res["netgen"]
     print(f"lvs {cell}: netgen '{n['final']}', property errors {n['property_errors']}, pins ok {n['pins_ok']}, "
-          f"port order ok {res['port_order']['ok']} -> {'PASS' if res['pass'] else 'FAIL'} ({magic.rel(out)})")
+          f"port order ok {res['port_order']['ok']} -> {'PASS' if res['pass'] else 'FAIL'} ({rel(out)})")
     return 0 if res["pass"] else 1

@@ -128,31 +128,6 @@ def read_json(path: Path, keys: tuple[str, ...] = ()) -> dict:
     return data
 
 
-def subckt_ports(text: str, cell: str, what: str) -> list[str]:
-    """The port list of `.subckt <cell> ...` (with + continuation lines) exactly as written in the file."""
-    lines = text.splitlines()
-    for i, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            ports = words[2:]
-            j = i + 1
-            while j < len(lines) and lines[j].lstrip().startswith("+"):
-                ports += lines[j].lstrip()[1:].split()
-                j += 1
-            return [p for p in ports if "=" not in p]
-    raise DrsarError(f"{what}: no '.subckt {cell}' line")
-
-
-def rel(path: Path) -> str:
-    """A path for the JSON hand-over: relative to the checkout when inside it, else as given."""
-    from ..paths import repo_root
-    p = Path(path).resolve()
-    try:
-        return str(p.relative_to(repo_root()))
-    except ValueError:
-        return str(p)
-
-
 def fresh(*paths: Path) -> None:
     """Remove a step's old outputs so that a stale report can never be read as this run's."""
     for p in paths:

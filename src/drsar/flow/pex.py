@@ -16,6 +16,8 @@ import shutil
 from pathlib import Path
 
 from ..errors import DrsarError
+from ..netlist import subckt_ports
+from ..paths import rel
 from . import lvs, magic
 
 RC_TOLERANCE = 0.01   # relative, per net: RC total C vs the C-only total of the same extraction options
@@ -281,8 +283,8 @@ def rc_summary(r: dict) -> dict:
             "per_net_ratio": fmt(r["ratio"]), "per_net_ratio_magic": fmt(r["ratio_raw"]),
             "total_cap_F": {"c_only_same_options": r["total_base"], "rc_magic": r["total_raw"],
                             "rc_corrected": r["total_fixed"]},
-            "resistors": r["resistors"], "netlist": magic.rel(r["rc"]), "netlist_magic": magic.rel(r["rc_raw"]),
-            "baseline": magic.rel(r["c_same"]), "nets": r["record"], "why": why}
+            "resistors": r["resistors"], "netlist": rel(r["rc"]), "netlist_magic": rel(r["rc_raw"]),
+            "baseline": rel(r["c_same"]), "nets": r["record"], "why": why}
 
 
 def check(spec: dict, cell: str, gds: Path, ref: Path, rundir: Path, rc: bool = True) -> dict:
@@ -293,11 +295,11 @@ def check(spec: dict, cell: str, gds: Path, ref: Path, rundir: Path, rc: bool = 
     rundir.mkdir(parents=True, exist_ok=True)
     out = extract_c(spec, gds, cell, rundir / "c", rundir / f"{cell}_pex.spice")
     text = out.read_text()
-    ref_ports = magic.subckt_ports(ref.read_text(), cell, f"reference {ref.name}")
-    pex_ports = magic.subckt_ports(text, cell, f"extracted {out.name}")
+    ref_ports = subckt_ports(ref.read_text(), cell, f"reference {ref.name}")
+    pex_ports = subckt_ports(text, cell, f"extracted {out.name}")
     caps = parse_caps(text, out.name)
     nets = per_net(caps)
-    res = {"cell": cell, "gds": magic.rel(gds), "netlist": magic.rel(out), "mode": "c",
+    res = {"cell": cell, "gds": rel(gds), "netlist": rel(out), "mode": "c",
            "total_cap_F": total(caps), "capacitors": len(caps), "nets": nets,
            "port_order": {"reference": ref_ports, "extracted": pex_ports, "ok": ref_ports == pex_ports},
            "rc": {"status": "untrusted", "why": "not run"}}
@@ -308,7 +310,7 @@ def check(spec: dict, cell: str, gds: Path, ref: Path, rundir: Path, rc: bool = 
             # `extract do resistance` moves substrate caps a little: how far the C-only baseline of the RC run
             # is from the benches' C-only netlist, per net (worst), for the record
             res["rc"]["baseline_vs_c_only_worst"] = round(worst_deviation(compare_nets(nets, r["base"])), 5)
-            rc_ports = magic.subckt_ports(r["rc"].read_text(), cell, f"RC netlist {r['rc'].name}")
+            rc_ports = subckt_ports(r["rc"].read_text(), cell, f"RC netlist {r['rc'].name}")
             res["rc"]["port_order_ok"] = rc_ports == ref_ports
             if rc_ports != ref_ports:
                 res["rc"]["status"] = "untrusted"
@@ -328,5 +330,5 @@ def main(spec: dict, cell: str) -> int:
     po = res["port_order"]
     print(f"pex {cell}: C-only {res['capacitors']} caps, {res['total_cap_F'] * 1e15:.2f} fF total, port order "
           f"{'ok' if po['ok'] else 'WRONG ' + ' '.join(po['extracted'])}; RC {res['rc']['status']} "
-          f"-> {'PASS' if res['pass'] else 'FAIL'} ({magic.rel(out)})")
+          f"-> {'PASS' if res['pass'] else 'FAIL'} ({rel(out)})")
     return 0 if res["pass"] else 1

@@ -62,7 +62,8 @@ from pathlib import Path
 import numpy as np
 
 from .. import netlist, tools
-from ..bench.run import _rel, parse_meas
+from ..bench.run import parse_meas
+from ..paths import rel
 from ..errors import DrsarError
 from ..paths import repo_root, system_dir
 from . import converter as cv, dac, energy, model
@@ -218,7 +219,7 @@ def run(arr_pos: dac.Array, arr_neg: dac.Array, x: float, dp: list[int], dm: lis
     return the charges of parse() with V times Q per source, the deck's path and sha256."""
     p = plan(arr_pos, arr_neg, x, dp, dm, vref)
     log, deck, sha = run_deck(folder, render(p))
-    out = parse(log, p, _rel(Path(folder) / "ngspice.log"))
+    out = parse(log, p, rel(Path(folder) / "ngspice.log"))
     vcm = vref / 2
     level = {"ref": vref, "cm": vcm, "gnd": 0.0, "in_p": vcm + x / 2, "in_n": vcm - x / 2}
     out["energy"] = {k: level[k] * v for k, v in out["q"].items()}
@@ -306,7 +307,7 @@ def check(spec: dict, folder_root: Path, inputs=INPUTS, tol: float = TOL) -> dic
     keep = ("q", "energy", "q_ref", "q_cm_net", "q_cm_sourced", "q_cm_sourced_by_side", "e_cm_sourced", "balance",
             "cm_events", "cm_events_by_side")
     res["inputs"] = [{"index": i, "x_V": float(x[i]), "x_rel": float(inputs[i]), "Dp": d["Dp"][i].tolist(),
-                      "Dm": d["Dm"][i].tolist(), "deck": _rel(r["deck"]), "deck_sha256": r["deck_sha256"],
+                      "Dm": d["Dm"][i].tolist(), "deck": rel(r["deck"]), "deck_sha256": r["deck_sha256"],
                       "ngspice": {k: r[k] for k in keep}} for i, r in enumerate(runs)]
     res["events"] = runs[0]["events"] if runs else []
     res["corner"], res["vref"] = CORNER, d["vref"]
@@ -337,5 +338,5 @@ def main(spec: dict, outdir: Path | None = None) -> int:
     print(_table(res))
     worst = "-" if res["max_rel_error"] is None else f"{res['max_rel_error']:.2e}"
     print(f"max relative error {worst} ({res['worst']}), tolerance {res['tolerance_rel']:g}: {res['verdict']}")
-    print(_rel(path))
+    print(rel(path))
     return 0 if res["verdict"] == "pass" else 1

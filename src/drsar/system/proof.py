@@ -26,7 +26,8 @@ import os
 from pathlib import Path
 
 from .. import netlist, tools
-from ..bench.run import _rel, ngspice, parse_meas
+from ..bench.run import ngspice, parse_meas
+from ..paths import rel
 from ..errors import DrsarError
 from ..paths import repo_root, system_dir
 from . import dac
@@ -124,7 +125,7 @@ def run_deck(folder: Path, text: str) -> tuple[str, Path, str]:
         deck = folder / "deck.sp"
         deck.write_text(text)
     except OSError as exc:
-        raise DrsarError(f"cannot prepare the run folder {_rel(folder)}: {exc}") from exc
+        raise DrsarError(f"cannot prepare the run folder {rel(folder)}: {exc}") from exc
     return ngspice(folder, deck), deck, hashlib.sha256(text.encode()).hexdigest()
 
 
@@ -132,7 +133,7 @@ def run_weights(arr: dac.Array, folder: Path) -> dict:
     """Render the deck for this array, run ngspice in `folder`, return {"weights": {capacitor: weight},
     "gain": G, "deck": path, "deck_sha256": hex}."""
     log, deck, sha = run_deck(folder, render(arr))
-    out = parse(log, plan(arr), _rel(Path(folder) / "ngspice.log"))
+    out = parse(log, plan(arr), rel(Path(folder) / "ngspice.log"))
     out["deck"], out["deck_sha256"] = deck, sha
     return out
 
@@ -224,7 +225,7 @@ def main(spec: dict, outdir: Path | None = None) -> int:
     res = run_weights(arr, outdir / "weights")
     result = judge(arr, res, tol)
     data = {"command": COMMAND, "commit": tools.git_commit(repo_root()), "proof": PROOF,
-            "deck": _rel(res["deck"]), "deck_sha256": res["deck_sha256"], "tolerance_rel": tol,
+            "deck": rel(res["deck"]), "deck_sha256": res["deck_sha256"], "tolerance_rel": tol,
             "bench": {"vs": VS, "vref": VREF, "ron": RON, "roff": ROFF, "options": OPTIONS, "tstep": TSTEP,
                       "meas_precision": os.environ.get("NGSPICE_MEAS_PRECISION",
                                                        "ngspice default (a param prints 6 significant digits)"),
@@ -236,5 +237,5 @@ def main(spec: dict, outdir: Path | None = None) -> int:
     print(_table(result))
     print(f"max relative error {result['max_rel_error']:.2e} ({result['worst']}), tolerance {tol:g}: "
           f"{result['verdict']}")
-    print(_rel(path))
+    print(rel(path))
     return 0 if result["verdict"] == "pass" else 1
