@@ -10,11 +10,13 @@ CELL   ?= comp4
 BUILD  ?= build
 SPECVAL = $(shell $(BIN)/python -c "import tomllib;print(tomllib.load(open('spec/drsar.toml','rb'))$(1))" 2>/dev/null)
 MC_N   ?= $(call SPECVAL,['cells']['$(CELL)']['mc']['make_mc_samples'])
+CI_N   ?= $(call SPECVAL,['cells']['$(CELL)']['mc']['ci_samples'])
+CI_SEED ?= $(call SPECVAL,['cells']['$(CELL)']['mc']['ci_seed'])
 FFT_N  ?= $(call SPECVAL,['model']['mc_draws'])
 FFT_MC ?= $(call SPECVAL,['model']['make_mc_draws'])
 FFT_SEED ?= $(call SPECVAL,['model']['mc_seed'])
 
-.PHONY: all venv netlist gds drc lvs pex guardring bench mc-short signoff unmet test mc clean \
+.PHONY: all venv netlist gds drc lvs pex guardring bench crosscheck signoff unmet test mc clean \
         system plan weights fft energy-check bench-model
 all: signoff system unmet
 
@@ -45,12 +47,17 @@ guardring: gds
 pex: gds
 	$(DRSAR) pex $(CELL)
 
-# the short form of every bench: three corners, schematic and extracted, and the fixed-seed Monte Carlo
+# every bench at every corner, schematic and extracted, with the specification's fixed-seed Monte Carlo
 bench: netlist pex
-	$(DRSAR) bench $(CELL) --mc 30 --seed 11
-	$(DRSAR) bench $(CELL) --mc 30 --seed 11 --extracted
+	$(DRSAR) bench $(CELL) --mc $(CI_N) --seed $(CI_SEED)
+	$(DRSAR) bench $(CELL) --mc $(CI_N) --seed $(CI_SEED) --extracted
 
-signoff: drc lvs guardring bench
+# the second, independent bench: every judged figure of both views measured again and compared
+crosscheck: bench
+	$(DRSAR) crosscheck $(CELL)
+	$(DRSAR) crosscheck $(CELL) --extracted
+
+signoff: drc lvs guardring bench crosscheck
 	$(DRSAR) signoff $(CELL)
 
 unmet: venv

@@ -5,6 +5,7 @@ on unequal inputs in both orders; missing and garbled inputs fail."""
 from __future__ import annotations
 
 import copy
+import hashlib
 import json
 import math
 from pathlib import Path
@@ -102,6 +103,64 @@ def test_max_limit_one_corner_just_past_fails(spec, clean, view, figure):
             rep = signoff.judge(spec, CELL, r, [])
             assert rep["views_data"][view]["figures"][figure]["verdict"] == "pass"
             assert rep["exit"] == 0
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+def test_one_wrong_back_to_back_decision_at_one_corner_fails(spec, clean, view):
+    """The back-to-back limit is no wrong decision: one wrong decision at one corner fails that corner alone."""
+    assert spec["cells"][CELL]["limits"]["back_to_back_errors"]["limit"] == 0
+    for bad in corners(spec):
+        r = copy.deepcopy(clean)
+        r[view]["corners"][bad]["back_to_back_errors"] = 1
+        rep = signoff.judge(spec, CELL, r, [])
+        rec = rep["views_data"][view]["figures"]["back_to_back_errors"]
+        assert [c for c, cr in rec["corners"].items() if cr["verdict"] == "fail"] == [bad]
+        assert rep["unlisted_misses"] == [f"{view} back_to_back_errors"]
+
+
+LOWER_BOUND_CASES = {
+    # (figure, change to the corner entry, words of the reason)
+    "energy zero": ("energy", {"energy": 0.0}, "cannot be zero or negative"),
+    "energy negative": ("energy", {"energy": -1e-15}, "cannot be zero or negative"),
+    "t_decision zero": ("t_decision", {"t_decision": 0.0}, "cannot be zero or negative"),
+    "t_reset negative": ("t_reset", {"t_reset": -1e-12}, "cannot be zero or negative"),
+    "t_reset not complete": ("t_reset", {"t_reset_complete": False}, "did not reset"),
+    "t_reset completeness not given": ("t_reset", {"t_reset_complete": None}, "did not reset"),
+    "flagged by the bench": ("t_decision", {"nonpositive": ["t_decision"]}, "zero or negative"),
+    "back-to-back negative": ("back_to_back_errors", {"back_to_back_errors": -1}, "not a count"),
+    "back-to-back not whole": ("back_to_back_errors", {"back_to_back_errors": 0.5}, "not a count"),
+    "sigma at the floor": ("offset_sigma", {"offset_sigma": 5.3e-6}, "mismatch was off"),
+    "sigma below the floor": ("offset_sigma", {"offset_sigma": 0.0}, "mismatch was off"),
+    "one distinct offset": ("offset_sigma", {"offset_distinct": 1}, "mismatch was off"),
+    "floor not given": ("offset_sigma", {"offset_sigma_floor": None}, "offset_sigma_floor"),
+}
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+@pytest.mark.parametrize("case", sorted(LOWER_BOUND_CASES))
+def test_a_figure_that_cannot_be_that_small_fails(spec, clean, view, case):
+    """Lower bounds: a figure at or under what a working measurement can give fails at that corner alone, even
+    when it is inside its max limit."""
+    figure, change, words = LOWER_BOUND_CASES[case]
+    r = copy.deepcopy(clean)
+    for k, v in change.items():
+        if v is None:
+            r[view]["corners"]["ss"].pop(k)
+        else:
+            r[view]["corners"]["ss"][k] = v
+    rep = signoff.judge(spec, CELL, r, [])
+    rec = rep["views_data"][view]["figures"][figure]
+    assert [c for c, cr in rec["corners"].items() if cr["verdict"] == "fail"] == ["ss"], case
+    assert words in rec["corners"]["ss"]["reason"]
+    assert {t for t, x in rep["terms"].items() if x["verdict"] == "fail"} == {f"{view}_figures"}
+
+
+def test_sigma_just_above_the_floor_with_two_distinct_offsets_passes(spec, clean):
+    r = copy.deepcopy(clean)
+    e = r["extracted"]["corners"]["tt"]
+    e["offset_sigma"] = math.nextafter(e["offset_sigma_floor"], math.inf)
+    e["offset_distinct"] = 2
+    assert signoff.judge(spec, CELL, r, [])["views_data"]["extracted"]["figures"]["offset_sigma"]["verdict"] == "pass"
 
 
 @pytest.mark.parametrize("view", ["schematic", "extracted"])
@@ -315,11 +374,21 @@ def test_missing_input_fails_its_terms(spec, clean, key):
         assert "missing" in rep["terms"][t]["detail"]
 
 
-def _write_build(root: Path, clean: dict) -> None:
+def _write_build(root: Path, clean: dict, spec: dict | None = None) -> None:
+    """The result set as build files under `root` (DRSAR_BUILD): each bench view gets a small DUT netlist of its
+    own, named by the result with its sha256 and the inputs hash drsar bench would record for it now."""
+    from drsar.bench import run as benchrun
+    spec = spec or specmod.load()
     for key, rel in signoff.INPUTS.items():
         p = root / CELL / rel
         p.parent.mkdir(parents=True, exist_ok=True)
-        p.write_text(json.dumps(clean[key]))
+        data = copy.deepcopy(clean[key])
+        if key in spec["signoff"]["views"] and data.get("netlist") == f"build/{CELL}/bench/{key}_dut.spice":
+            net = root / CELL / "bench" / f"{key}_dut.spice"
+            net.write_text(f".subckt {CELL} VDD VSS CLK INP INN OUTP OUTN READY\n* {key} (test)\n.ends\n")
+            data["netlist_sha256"] = hashlib.sha256(net.read_bytes()).hexdigest()
+            data["inputs_sha256"] = benchrun.inputs_hash(spec, CELL, key, net)
+        p.write_text(json.dumps(data))
 
 
 def test_main_writes_report_and_datasheet(spec, clean, tmp_path, monkeypatch):
@@ -445,22 +514,58 @@ def test_cli_exit_codes(spec, clean, tmp_path):
     assert cp.returncode == 2 and len(cp.stderr.strip().splitlines()) == 1 and "guardring.json" in cp.stderr
 
 
-def test_stale_bench_result_is_not_judged(spec, clean, tmp_path, monkeypatch):
-    """A bench result whose netlist changed after the run (sha256 differs) or is gone fails its view."""
-    import hashlib
+def _stale_view(spec, tmp_path, monkeypatch, view, data_change=None, spec_change=None, net_change=None):
+    """Write the clean set, damage one bench view's inputs, run main; returns the failing terms and the reason."""
+    from drsar.bench import run as benchrun
+    clean = json.loads((CASES / "signoff_comp4_clean.json").read_text())
+    clean.pop("_comment")
+    build = tmp_path / "build"
+    monkeypatch.setenv("DRSAR_BUILD", str(build))
+    _write_build(build, clean, spec)
+    res = build / CELL / signoff.INPUTS[view]
+    data = json.loads(res.read_text())
+    net = build / CELL / "bench" / f"{view}_dut.spice"
+    if spec_change:     # the result made under other specification entries than the checkout's
+        other = copy.deepcopy(spec)
+        spec_change(other)
+        data["inputs_sha256"] = benchrun.inputs_hash(other, CELL, view, net)
+    if data_change:
+        data_change(data)
+    res.write_text(json.dumps(data))
+    if net_change:
+        net_change(net)
+    with pytest.raises(DrsarError) as exc:
+        signoff.main(spec, CELL, docs=tmp_path / "docs", unmet=[])
+    rep = json.loads((build / CELL / "signoff.json").read_text())
+    return {t for t, r in rep["terms"].items() if r["verdict"] == "fail"}, str(exc.value)
+
+
+STALE_CASES = {
+    "netlist changed": dict(net_change=lambda n: n.write_text(n.read_text() + "* changed\n")),
+    "netlist gone": dict(net_change=lambda n: n.unlink()),
+    "no netlist hash": dict(data_change=lambda d: d.pop("netlist_sha256")),
+    "no netlist named": dict(data_change=lambda d: d.pop("netlist")),
+    "no inputs hash": dict(data_change=lambda d: d.pop("inputs_sha256")),
+    "other inputs hash": dict(data_change=lambda d: d.update(inputs_sha256="0" * 64)),
+    "other conditions": dict(spec_change=lambda s: s["cells"][CELL]["conditions"].update(cload=6e-15)),
+    "other corner supply": dict(spec_change=lambda s: s["corners"]["ss"].update(vdd=1.6)),
+    "other back-to-back run": dict(spec_change=lambda s: s["cells"][CELL]["back_to_back"].update(input_edge=20e-12)),
+    "a subset of the corners (merged runs)": dict(spec_change=lambda s: s["signoff"].update(corners=["tt", "ss"])),
+}
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+@pytest.mark.parametrize("case", sorted(STALE_CASES))
+def test_stale_bench_result_is_not_judged(spec, tmp_path, monkeypatch, view, case):
+    """A bench result is judged only when it names its netlist with the sha256 that file has now and records the
+    hash of every input it was made from as drsar bench would make it now: otherwise its view fails, alone."""
+    failing, why = _stale_view(spec, tmp_path, monkeypatch, view, **STALE_CASES[case])
+    assert failing == {f"{view}_figures"}, (case, failing)
+    assert "stale" in why or "gone" in why, why
+
+
+def test_fresh_bench_result_is_judged(spec, clean, tmp_path, monkeypatch):
     monkeypatch.setenv("DRSAR_BUILD", str(tmp_path / "build"))
-    net = tmp_path / "dut.spice"
-    net.write_text(".subckt comp4 VDD VSS CLK INP INN OUTP OUTN READY\n.ends\n")
-    clean["extracted"]["netlist"] = str(net)
-    clean["extracted"]["netlist_sha256"] = hashlib.sha256(net.read_bytes()).hexdigest()
-    _write_build(tmp_path / "build", clean)
+    _write_build(tmp_path / "build", clean, spec)
     assert signoff.main(spec, CELL, docs=tmp_path / "docs", unmet=[]) == 0
     assert "its sha256 matches the file now" in (tmp_path / "docs" / f"{CELL}.md").read_text()
-    net.write_text(".subckt comp4 VDD VSS CLK INP INN OUTP OUTN READY\n* changed\n.ends\n")
-    with pytest.raises(DrsarError, match="stale"):
-        signoff.main(spec, CELL, docs=tmp_path / "docs", unmet=[])
-    rep = json.loads((tmp_path / "build" / CELL / "signoff.json").read_text())
-    assert {t for t, r in rep["terms"].items() if r["verdict"] == "fail"} == {"extracted_figures"}
-    net.unlink()
-    with pytest.raises(DrsarError, match="is gone"):
-        signoff.main(spec, CELL, docs=tmp_path / "docs", unmet=[])

@@ -198,7 +198,19 @@ def test_check_listed_miss_passes_and_listed_pass_fails(spec, base, clean):
 
 def test_check_is_true_on_the_clean_set(spec, base, clean):
     assert unmet.check_list(spec, base, {CELL: _report(spec, clean)}) == []
-    assert unmet.check_list(spec, base, {CELL: "absent"}) == []
+    assert unmet.check_list(spec, base, {CELL: "absent"}) == []     # check_list judges reports; main fails below
+
+
+def test_main_check_fails_when_the_signoff_report_is_absent(spec, clean, tmp_path, monkeypatch, capsys):
+    """A built cell without build/<cell>/signoff.json: --check fails (nothing on the list could be checked)."""
+    monkeypatch.setenv("DRSAR_BUILD", str(tmp_path))
+    lst = base_toml(tmp_path)
+    assert unmet.main(spec, check=True, path=lst) == 1
+    assert f"build/{CELL}/signoff.json is absent" in capsys.readouterr().out
+    p = tmp_path / CELL / "signoff.json"
+    p.parent.mkdir(parents=True)
+    p.write_text(json.dumps(_report(spec, clean)))
+    assert unmet.main(spec, check=True, path=lst) == 0
 
 
 def test_committed_figure_entries_fail_check_on_the_clean_set(spec, entries, clean):

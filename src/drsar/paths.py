@@ -75,3 +75,12 @@ def rel(p: Path | str) -> str:
         except (ValueError, OSError):
             continue
     return p.name
+
+
+def from_rel(name: Path | str) -> Path:
+    """The file a report names (as rel() writes it): build/... lies in the build folder, anything else relative
+    to the checkout; an absolute path stays as it is."""
+    p = Path(name)
+    if p.is_absolute():
+        return p
+    return build_dir().joinpath(*p.parts[1:]) if p.parts[:1] == ("build",) else repo_root() / p

@@ -16,7 +16,6 @@ figure misses and is not on the unmet list (spec/unmet.toml); 2 (DrsarError) whe
 """
 from __future__ import annotations
 
-import hashlib
 import json
 import math
 from pathlib import Path
@@ -24,9 +23,9 @@ from typing import Any
 
 from . import spec as specmod
 from .errors import DrsarError
-from .paths import build_dir, rel, repo_root
+from .paths import build_dir, from_rel, rel, repo_root
 from .units import show
-from .tools import git_commit
+from .tools import git_commit, sha256_file
 
 COMMAND = "drsar signoff {cell}"
 LAYOUT_TERMS = ("magic_drc", "klayout_drc", "lvs", "port_order", "guard_ring")
@@ -82,7 +81,7 @@ def load_results(spec: dict, cell: str) -> dict:
             results["errors"][key] = f"{rel(p)} does not hold a JSON object"
             continue
         if key in spec["signoff"]["views"]:
-            stale = netlist_check(data)
+            stale = netlist_check(data) or inputs_check(spec, cell, key, data)
             if stale:
                 results["errors"][key] = f"{rel(p)}: {stale}"
                 continue
@@ -91,20 +90,37 @@ def load_results(spec: dict, cell: str) -> dict:
 
 
 def netlist_check(data: dict) -> str | None:
-    """A bench result names the netlist it ran and that file's sha256: a result whose netlist has changed since
-    (or is gone) is stale and is not judged. Returns why, or None (also when the bench gives no hash; the
-    datasheet then says the hash was not given)."""
+    """A bench result names the netlist it ran and that file's sha256: a result without them, or whose netlist has
+    changed since (or is gone), is stale and is not judged. Returns why, or None."""
     sha, name = data.get("netlist_sha256"), data.get("netlist")
-    if sha is None:
-        return None
+    if sha is None or name is None:
+        return "stale: it names no netlist and sha256 (made by an older drsar bench): rerun drsar bench"
     if not isinstance(sha, str) or not isinstance(name, str):
         return "netlist and netlist_sha256 must be strings"
-    p = Path(name)
-    p = p if p.is_absolute() else repo_root() / p
+    p = from_rel(name)
     if not p.is_file():
         return f"the netlist it ran ({name}) is gone: rerun drsar bench"
-    if hashlib.sha256(p.read_bytes()).hexdigest() != sha:
+    if sha256_file(p) != sha:
         return f"stale: {name} changed after the bench ran: rerun drsar bench"
+    return None
+
+
+def inputs_check(spec: dict, cell: str, view: str, data: dict) -> str | None:
+    """A bench result records the hash of everything it depends on (the DUT, the specification's corners and
+    conditions, the templates, the bench code: drsar.bench.run.inputs_hash) for the sign-off corners: a result
+    without it, or made from other inputs (another DUT, other conditions, other bench code, a subset of the
+    corners, corners merged from several runs), is stale. Returns why, or None."""
+    from .bench import run as benchrun
+    have = data.get("inputs_sha256")
+    if not isinstance(have, str):
+        return "stale: it records no inputs_sha256 (what it was made from is unknown): rerun drsar bench"
+    try:
+        want = benchrun.inputs_hash(spec, cell, view, data["netlist"])
+    except DrsarError as exc:
+        return f"its inputs cannot be hashed now ({exc})"
+    if have != want:
+        return ("stale: made from other inputs than the checkout's (DUT, specification's corners or conditions, "
+                "templates or bench code) or at other corners than the sign-off corners: rerun drsar bench")
     return None
 
 
@@ -142,6 +158,47 @@ def _flag(v: Any, where: str) -> bool:
     if not isinstance(v, bool):
         raise Bad(f"{where} is not true or false ({v!r})")
     return v
+
+
+# figures that cannot be zero or negative in a comparator that works (a value <= 0 is a broken measurement)
+POSITIVE = ("energy", "t_decision", "t_reset")
+# figures that count events: a whole number, never negative
+COUNTS = ("back_to_back_errors",)
+
+
+def lower_bound(name: str, value: float, cdata: dict, where: str) -> str | None:
+    """Why a figure cannot be that small (or cannot be trusted as small), or None.
+
+    - energy and times: at or below zero;
+    - counts: negative or not whole;
+    - t_reset: the bench says the reset did not complete in the CLK-low phase (t_reset_complete false);
+    - offset_sigma: the Monte Carlo shows no mismatch: at or below offset_sigma_floor (the greatest sample sigma
+      that samples all inside one bisection interval could show, from the resolution and the sample count) or
+      fewer than 2 distinct sample offsets."""
+    if name in POSITIVE and value <= 0:
+        return f"{where}.{name} is {value!r}: a figure that cannot be zero or negative"
+    if name in COUNTS and (value < 0 or value != int(value)):
+        return f"{where}.{name} is {value!r}: not a count"
+    flagged = cdata.get("nonpositive", [])
+    if not isinstance(flagged, list):
+        return f"{where}.nonpositive is not a list ({flagged!r})"
+    if name in flagged:
+        return f"{where}: the bench flags {name} as zero or negative"
+    if name == "t_reset":
+        done = cdata.get("t_reset_complete")
+        if done is not True:
+            return (f"{where}.t_reset_complete is {done!r}: the latch did not reset within the CLK-low phase "
+                    f"(the value is the phase's length, a bound, not a reset time)")
+    if name == "offset_sigma":
+        try:
+            fl = _number(_get(cdata, "offset_sigma_floor", where=where), f"{where}.offset_sigma_floor")
+            n = _count(_get(cdata, "offset_distinct", where=where), f"{where}.offset_distinct")
+        except Bad as exc:
+            return str(exc)
+        if value <= fl or n < 2:
+            return (f"{where}.offset_sigma {show(value, 'V')} with {n} distinct sample offsets: no more than the "
+                    f"{show(fl, 'V')} the bisection's resolution alone gives, so mismatch was off")
+    return None
 
 
 def passes(value: float, limit: float, sense: str) -> bool:
@@ -203,7 +260,10 @@ def _judge_view(spec: dict, cell: str, view: str, data: dict | None, error: str 
                           margin_rel=margin(v, limit, sense) / abs(limit) if limit else None,
                           verdict="pass" if passes(v, limit, sense) else "fail")
                 # a measured value that its own bench does not stand behind is recorded but never a pass
-                if name.startswith("offset"):       # Monte Carlo figures: need the specification's sample count
+                floor = lower_bound(name, v, cdata, f"{where}.corners.{c}")
+                if floor:
+                    cr.update(verdict="fail", reason=floor)
+                elif name.startswith("offset"):       # Monte Carlo figures: need the specification's sample count
                     n = _get(cdata, "mc_n", where=f"{where}.corners.{c}")
                     if mc_min is not None and (isinstance(n, bool) or not isinstance(n, int) or n < mc_min):
                         cr.update(verdict="fail", reason=f"{where}.corners.{c}.mc_n is {n!r}: fewer than the "

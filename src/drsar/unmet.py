@@ -287,12 +287,13 @@ def main(spec: dict, check: bool = False, path: str | Path | None = None) -> int
     problems = check_list(spec, entries, reports)
     problems += [f"entry '{e['id']}': {why} (run `make` to make it)" for e in entries if e.get("status")
                  for why in [status_of(e)[1]] if why]
-    absent = [c for c, r in reports.items() if not isinstance(r, dict)]
+    # a built cell (one of [cells]) must have its sign-off report: without it nothing on the list is checked
+    problems += [f"{r}: a built cell without a sign-off report cannot be checked against the list"
+                 for c, r in reports.items() if not isinstance(r, dict)]
     if problems:
         for p in problems:
             print(f"drsar unmet --check: FAIL: {p}")
         return 1
     print("drsar unmet --check: the list is true against "
-          + (", ".join(f"build/{c}/signoff.json" for c, r in reports.items() if isinstance(r, dict)) or "no report")
-          + (f" (not checked, no report: {', '.join(absent)})" if absent else ""))
+          + ", ".join(f"build/{c}/signoff.json" for c in reports))
     return 0
