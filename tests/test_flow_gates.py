@@ -4,10 +4,12 @@ SLOW: every test here named test_slow_* runs Magic, KLayout or netgen (about 1-6
 missing tool fails the test, as it fails the flow.
 
 LVS alone must fail on a copy of the reference netlist with one device's W (and one with an L) just past
-netgen's tolerance (relative to the mean of the two values: the specification's layout.lvs_wl_tolerance), and on
-one with two ports swapped in the .subckt line (netgen pairs pins by name and still matches: the port-order check
-catches it); the same W and L just inside the tolerance must pass. The guard-ring check must fail on a copy of
-the GDS with one side of the ring cut; both DRC decks must flag a metal1 shape just under the spacing rule."""
+netgen's tolerance, on the larger and on the smaller side (the tolerance is relative to the mean of the two
+values: the specification's layout.lvs_wl_tolerance; so the edges are b/a = (1 + tol/2)/(1 - tol/2) and its
+inverse, not 1 +- tol), and on one with two ports swapped in the .subckt line (netgen pairs pins by name and still
+matches: the port-order check catches it); the same W and L just inside the tolerance must pass, on both sides.
+The guard-ring check must fail on a copy of the GDS with one side of the ring cut; both DRC decks must flag a
+metal1 shape just under the spacing rule. Faults drawn into copies of the GDS: tests/test_flow_faults.py."""
 from __future__ import annotations
 
 import os
@@ -17,9 +19,10 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from drsar import spec as specmod
+from drsar import cells, spec as specmod
 from drsar.errors import DrsarError
 from drsar.flow import drc, guardring, lvs, pex
+from drsar.tools import sha256_file
 
 CELL = "comp4"
 MARGIN = 1e-4   # "just past" / "just inside": 0.01 % of the value beyond / before the tolerance edge
@@ -41,10 +44,19 @@ def design(tmp_path_factory):
     return gds, ref
 
 
-def edge(spec) -> float:
-    """The ratio b/a at which netgen's tolerance |a-b| / ((a+b)/2) = tol is reached."""
+def edge(spec, side: str = "larger") -> float:
+    """The ratio b/a at which netgen's tolerance |a-b| / ((a+b)/2) = tol is reached, with b larger or smaller."""
     tol = spec["layout"]["lvs_wl_tolerance"]
-    return (1 + tol / 2) / (1 - tol / 2)
+    up = (1 + tol / 2) / (1 - tol / 2)
+    return up if side == "larger" else 1 / up
+
+
+def past(spec, side: str) -> float:
+    return edge(spec, side) * (1 + MARGIN if side == "larger" else 1 - MARGIN)
+
+
+def inside(spec, side: str) -> float:
+    return edge(spec, side) * (1 - MARGIN if side == "larger" else 1 + MARGIN)
 
 
 def tolerances_in_setup_file(spec, models) -> set[float]:
@@ -99,22 +111,34 @@ def test_slow_lvs_clean_passes(spec, design, tmp_path):
     res = lvs.compare(spec, gds, ref, CELL, tmp_path)
     assert res["pass"], res
     assert res["port_order"]["extracted"] == list(spec["cells"][CELL]["ports"])
+    assert res["gds_sha256"] == sha256_file(gds) and res["reference_sha256"] == sha256_file(ref)
+    assert res["netgen"]["devices"][0] == res["netgen"]["devices"][1] == len(cells.get(CELL).DEVICES)
 
 
+def test_tolerance_edges_are_relative_to_the_mean(spec):
+    tol = spec["layout"]["lvs_wl_tolerance"]
+    for side in ("larger", "smaller"):
+        a, b = 1.0, edge(spec, side)
+        assert abs(a - b) / ((a + b) / 2) == pytest.approx(tol)
+    assert edge(spec, "smaller") > 1 - tol and edge(spec, "larger") > 1 + tol
+
+
+@pytest.mark.parametrize("side", ["larger", "smaller"])
 @pytest.mark.parametrize("device, param", [("MT", "w"), ("MT", "l"), ("M1", "w"), ("M19", "l")])
-def test_slow_lvs_just_past_tolerance_fails(spec, design, tmp_path, device, param):
+def test_slow_lvs_just_past_tolerance_fails(spec, design, tmp_path, device, param, side):
     gds, ref = design
-    bad = with_param(ref, tmp_path / "ref.spice", device, param, edge(spec) * (1 + MARGIN))
+    bad = with_param(ref, tmp_path / "ref.spice", device, param, past(spec, side))
     res = lvs.compare(spec, gds, bad, CELL, tmp_path / "run")
     assert not res["pass"], res
     n = res["netgen"]
     assert n["property_errors"] or not n["match"] or not n["pins_ok"]
 
 
+@pytest.mark.parametrize("side", ["larger", "smaller"])
 @pytest.mark.parametrize("device, param", [("MT", "w"), ("MT", "l"), ("M19", "l")])
-def test_slow_lvs_just_inside_tolerance_passes(spec, design, tmp_path, device, param):
+def test_slow_lvs_just_inside_tolerance_passes(spec, design, tmp_path, device, param, side):
     gds, ref = design
-    ok = with_param(ref, tmp_path / "ref.spice", device, param, edge(spec) * (1 - MARGIN))
+    ok = with_param(ref, tmp_path / "ref.spice", device, param, inside(spec, side))
     res = lvs.compare(spec, gds, ok, CELL, tmp_path / "run")
     assert res["pass"], res
 
@@ -154,6 +178,7 @@ def with_met1_beside(gds: Path, out: Path, space: float) -> Path:
 def test_slow_drc_clean_passes(spec, design, tmp_path):
     res = drc.check(spec, CELL, design[0], tmp_path)
     assert res["pass"] and res["magic"]["errors"] == 0 and res["klayout"]["errors"] == 0, res
+    assert res["gds_sha256"] == sha256_file(design[0])
 
 
 def test_slow_drc_met1_spacing_just_under_fails_both_decks(spec, design, tmp_path):
@@ -241,6 +266,10 @@ def test_slow_pex_c_only_port_order_and_rc_verdict(spec, design, tmp_path):
     assert res["port_order"]["extracted"] == list(spec["cells"][CELL]["ports"])
     text = Path(tmp_path / f"{CELL}_pex.spice").read_text()
     assert f".subckt {CELL} " in text and res["total_cap_F"] > 0 and res["nets"]
+    assert res["netgen"]["ok"] and res["netgen"]["final"] == lvs.MATCH, res["netgen"]
+    assert res["plausibility"]["ok"] and res["nfet_bodies"]["ok"], (res["plausibility"], res["nfet_bodies"])
+    assert res["netlist_sha256"] == sha256_file(tmp_path / f"{CELL}_pex.spice")
+    assert res["gds_sha256"] == sha256_file(gds) and res["reference_sha256"] == sha256_file(ref)
     rc = res["rc"]
     assert rc["status"] in ("trusted", "untrusted") and rc["why"]
     if rc["status"] == "trusted":

@@ -3,6 +3,7 @@ message (DrsarError), never read as zero errors or a match. Fast: no tool runs h
 from __future__ import annotations
 
 import json
+import re
 import subprocess
 from pathlib import Path
 
@@ -70,7 +71,9 @@ def test_magic_errors_is_the_greater_of_count_and_listall(monkeypatch, tmp_path,
     def fake_run(spec, body, rundir, name, timeout=0):
         lines = "".join(f"BOX\t{i} 0 {i + 1} 1\n" for i in range(areas))
         (rundir / "magic_listall.txt").write_text((f"RULE\t{areas}\tsome rule\n" if areas else "") + lines + "END\n")
-        return f"DRSAR_COUNT_BEGIN\nTotal DRC errors found: {count}\nDRSAR_COUNT_END\nDRSAR_DONE\n"
+        out = f"DRSAR_COUNT_BEGIN\nTotal DRC errors found: {count}\nDRSAR_COUNT_END\nDRSAR_DONE\n"
+        (rundir / f"{name}.log").write_text(out)
+        return out
     monkeypatch.setattr(magic, "run", fake_run)
     monkeypatch.setattr(magic, "load_gds", lambda gds, cell: "")
     res = drc.run_magic({}, tmp_path / "x.gds", "x", tmp_path)
@@ -256,19 +259,19 @@ def test_rc_worst_net_picked_in_both_orders(order):
     assert pex.worst_deviation(pex.compare_nets({"A": 1.0}, {"A": 1.0, "Z": 1.0})) == float("inf")
 
 
-def magic_rc_output(tmp: Path, drop_label: str | None = None) -> tuple[str, str]:
+def magic_rc_output(tmp: Path, drop_net_names: bool = False) -> tuple[str, str]:
     """Magic's own .ext and extresist .res.ext (before drsar's rewrite) of comp4, drawn by drsar's generator in a
     temporary folder and extracted there (drsar.flow.pex.rc_extraction keeps Magic's files as *.magic); with
-    drop_label, that net's label is removed first, so Magic kills its node. Made at test time: extraction output
-    is never committed."""
+    drop_net_names, the texts that only name internal nets (text purpose 5, not pins) are removed first, so Magic
+    kills those nets' nodes. Made at test time: extraction output is never committed."""
     from drsar import spec as specmod
     from drsar.layout import build
     gds = build.write_gds("comp4", tmp / "comp4.gds")
-    if drop_label:
+    if drop_net_names:
         lib = gdstk.read_gds(str(gds))
         top = next(c for c in lib.cells if c.name == "comp4")
-        gone = [lab for lab in top.labels if lab.text == drop_label]
-        assert gone, drop_label
+        gone = [lab for lab in top.labels if lab.texttype == 5]
+        assert gone, "no internal net names in the layout"
         top.remove(*gone)
         lib.write_gds(str(gds))
     rundir = tmp / "rc"
@@ -312,21 +315,27 @@ def test_res_ext_rewrite_renames_a_killed_net():
 
 
 def test_res_ext_rewrite_real_killed_net(tmp_path):
-    """Magic's extresist output of comp4 with the label of its net ro removed: Magic kills that net's node
-    (naming its subnodes <node>.tK), which drops its substrate and coupling caps; the rewrite gives the nearest
-    subnode the net's name back, so the coupling caps of the .ext stay, once."""
-    ext, res = magic_rc_output(tmp_path, drop_label="ro")
+    """Magic's extresist output of comp4 with its internal nets' names removed: Magic kills the nodes of those
+    nets (naming their subnodes <node>.tK), which drops their substrate and coupling caps; the rewrite gives the
+    nearest subnode of each the net's name back, so the coupling caps of the .ext stay, once."""
+    ext, res = magic_rc_output(tmp_path, drop_net_names=True)
     killed = [line.split('"')[1] for line in res.splitlines() if line.startswith("killnode ")]
-    assert len(killed) == 1, killed
-    name = killed[0]
-    stem = name.rstrip("#")
-    subnodes = [l for l in res.splitlines() if l.startswith(f'rnode "{stem}.')]
     new_ext, new_res, rec = pex.rewrite_res_ext(ext, res)
-    assert rec[name]["killed"] and rec[name]["renamed"] and rec[name]["subnodes"] == len(subnodes) >= 2
-    assert "killnode" not in new_res and f'rnode "{name}"' in new_res
-    caps = [float(l.split()[3]) for l in new_res.splitlines() if l.startswith(f'rnode "{stem}')]
-    assert sum(caps) == pytest.approx(rec[name]["substrate_aF"], rel=1e-5)
-    assert pex.net_of(f"{stem}.t1", {name: 1}) == name and pex.net_of("OUTP.n3") == "OUTP"
+    assert "killnode" not in new_res
+    checked = 0
+    for name in killed:
+        stem = name.rstrip("#")
+        subnodes = [l for l in res.splitlines() if l.startswith(f'rnode "{stem}.')]
+        if len(subnodes) < 2:
+            continue
+        assert rec[name]["killed"] and rec[name]["renamed"] and rec[name]["subnodes"] == len(subnodes)
+        assert f'rnode "{name}"' in new_res
+        caps = [float(l.split()[3]) for l in new_res.splitlines() if l.startswith(f'rnode "{stem}')]
+        assert sum(caps) == pytest.approx(rec[name]["substrate_aF"], rel=1e-5)
+        assert pex.net_of(f"{stem}.t1", {name: 1}) == name
+        checked += 1
+    assert checked >= 1, f"no killed net with two or more subnodes among {killed}"
+    assert pex.net_of("OUTP.n3") == "OUTP"
 
 
 @pytest.mark.parametrize("res", ['bogus line\n', 'rnode "x.n0" 0\n', 'rnode x.n0 0 1 2 3 0\n',
@@ -336,23 +345,202 @@ def test_res_ext_garbled_fails(res):
         pex.rewrite_res_ext('node "x" 1 2 3 4 m1\n', res)
 
 
+# ------------------------------------------------------------------------------- extracted netlist and .ext
+NETLIST = """* NGSPICE file created from inv.ext - technology: sky130A
+
+.subckt inv VDD VSS A Y
+X0 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
+X1 Y A VDD VDD sky130_fd_pr__pfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
+C0 A Y 0.1f
+C1 Y VSS 0.2f
+C2 A VSS 0.3f
+C3 VDD VSS 1f
+.ends
+"""
+EXT = """timestamp 0
+version 8.3
+tech sky130A
+style ngspice()
+scale 1000 2 500000
+port "A" 1 0 0 1 1 m1
+node "A" 0 150 0 0 m1 0 0
+node "Y" 0 100 1 1 m1 0 0
+node "VDD" 0 500 2 2 m1 0 0
+substrate "VSS" 0 0 3 3 m1 0 0
+cap "A" "Y" 50
+device msubckt sky130_fd_pr__nfet_01v8 0 0 1 1 l=30 w=84 "VSS" "A" 60 0 "Y" 84 1,1 "VSS" 84 1,1
+"""
+
+
+def test_netlist_parsed_strictly():
+    n = pex.parse_netlist(NETLIST, "inv", "t")
+    assert n["ports"] == ["VDD", "VSS", "A", "Y"] and len(n["caps"]) == 4
+    assert n["devices"][0] == ("X0", ["Y", "A", "VSS", "VSS"], "sky130_fd_pr__nfet_01v8")
+    assert pex.routed_nets(n["ports"], n["devices"]) == {"VDD", "VSS", "A", "Y"}
+    assert pex.off_body(n["devices"]) == []
+    moved = NETLIST.replace("X0 Y A VSS VSS", "X0 Y A VSS VDD")
+    assert pex.off_body(pex.parse_netlist(moved, "inv", "t")["devices"]) == ["X0 body VDD"]
+
+
+@pytest.mark.parametrize("cut", ["half", "no-ends", "no-newline", "garbled-value", "garbled-line", "after-ends",
+                                 "other-cell"])
+def test_netlist_truncated_or_garbled_fails(cut):
+    text = {"half": NETLIST[: len(NETLIST) // 2], "no-ends": NETLIST.replace(".ends\n", ""),
+            "no-newline": NETLIST[:-1], "garbled-value": NETLIST.replace("C1 Y VSS 0.2f", "C1 Y VSS 0.2q"),
+            "garbled-line": NETLIST.replace("X1 Y A", "#1 Y A"), "after-ends": NETLIST + "X9 a b c d m\n",
+            "other-cell": NETLIST.replace(".subckt inv", ".subckt x")}[cut]
+    with pytest.raises(DrsarError):
+        pex.parse_netlist(text, "inv", "t")
+
+
+def test_ext_per_net_totals():
+    """Node caps count for the node and the substrate, coupling caps for both nets, in aF times the cap scale."""
+    tot = pex.read_ext(EXT)
+    assert tot == pytest.approx({"A": 400e-18, "Y": 300e-18, "VDD": 1000e-18, "VSS": 1500e-18})
+
+
+@pytest.mark.parametrize("cut", ["half", "unknown", "short-node", "number", "no-scale", "no-newline", "no-sub"])
+def test_ext_truncated_or_garbled_fails(cut):
+    text = {"half": EXT[: len(EXT) // 2], "unknown": EXT + "bogus 1 2\n",
+            "short-node": EXT.replace('node "Y" 0 100 1 1 m1 0 0', 'node "Y" 0 100'),
+            "number": EXT.replace('cap "A" "Y" 50', 'cap "A" "Y" 5O'),
+            "no-scale": EXT.replace("scale 1000 2 500000\n", ""), "no-newline": EXT[:-1],
+            "no-sub": EXT.replace('substrate "VSS"', 'node "VSS"')}[cut]
+    with pytest.raises(DrsarError):
+        pex.read_ext(text)
+
+
+def test_plausible_netlist_against_ext():
+    n = pex.parse_netlist(NETLIST, "inv", "t")
+    nets = pex.per_net(n["caps"])
+    routed = pex.routed_nets(n["ports"], n["devices"])
+    assert pex.plausibility(nets, dict(nets), routed)["ok"]
+    zeroed = re.sub(r" [0-9.]+f$", " 0", NETLIST, flags=re.M)
+    res = pex.plausibility(pex.per_net(pex.parse_netlist(zeroed, "inv", "t")["caps"]), dict(nets), routed)
+    assert not res["ok"] and sum("zero capacitance" in x for x in res["problems"]) == 4
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("scale, ok", [(1.0, True), (pex.PLAUSIBLE_FACTOR * 0.999, True),
+                                       (pex.PLAUSIBLE_FACTOR * 1.001, False),
+                                       (1 / pex.PLAUSIBLE_FACTOR * 1.001, True),
+                                       (1 / pex.PLAUSIBLE_FACTOR / 1.001, False)])
+def test_plausibility_factor_edges_and_extremes_in_both_orders(order, scale, ok):
+    """One net scaled against the check extraction: inside the factor passes, just past it fails, on either
+    side; the least and greatest ratios are reported whichever net carries the change."""
+    check = {"P": 1e-15, "Q": 2e-15}
+    name = ["P", "Q"][order]
+    res = pex.plausibility({**check, name: check[name] * scale}, check, {"P", "Q"})
+    assert res["ok"] is ok
+    assert res["least_ratio"] == pytest.approx(min(1.0, scale))
+    assert res["greatest_ratio"] == pytest.approx(max(1.0, scale))
+
+
+def test_plausibility_missing_or_extra_net_fails():
+    check = {"P": 1e-15, "Q": 2e-15}
+    assert not pex.plausibility({"P": 1e-15}, check, set())["ok"]
+    assert not pex.plausibility({**check, "R": 1e-15}, check, set())["ok"]
+    assert not pex.plausibility(dict(check), {"P": 1e-15, "Q": 0.0}, set())["ok"]
+    assert not pex.plausibility({}, {}, {"VDD"})["ok"]
+
+
+# ------------------------------------------------------------------------------- report re-reading helpers
+def test_netgen_report_count_lines():
+    rep = lvs.parse_report(case("flow_netgen_ok.out.txt"))
+    assert rep["devices"] == [2, 2] and rep["nets"] == [4, 4]
+    line = next(l for l in case("flow_netgen_ok.out.txt").splitlines() if l.startswith("Number of devices"))
+    for bad in ("Number of devices: 2 |Number of devices: two", "Number of devices: 2"):
+        with pytest.raises(DrsarError, match="unparsed line"):
+            lvs.parse_report(case("flow_netgen_ok.out.txt").replace(line, bad))
+    with pytest.raises(DrsarError, match="no 'Number of nets:'"):
+        lvs.parse_report(re.sub(r"Number of nets.*\n", "", case("flow_netgen_ok.out.txt")))
+
+
+def test_netgen_record_report_and_json_of_other_runs_fail(tmp_path):
+    files = {"report": tmp_path / "r.out", "json": tmp_path / "r.json", "log": tmp_path / "r.log"}
+    files["report"].write_text(case("flow_netgen_ok.out.txt"))
+    files["log"].write_text("netgen log\n")
+    data = json.loads(case("flow_netgen_ok.json"))
+    files["json"].write_text(json.dumps(data))
+    rec = lvs.netgen_record(files, "inv")
+    assert lvs.netgen_ok(rec) and rec["devices"] == [2, 2]
+    data[-1]["nets"] = [5, 5]
+    files["json"].write_text(json.dumps(data))
+    with pytest.raises(DrsarError, match="disagree on the number of nets"):
+        lvs.netgen_record(files, "inv")
+    files["log"].unlink()
+    with pytest.raises(DrsarError, match="log missing"):
+        lvs.netgen_record(files, "inv")
+
+
+def test_magic_drc_log_must_show_the_script_finished(tmp_path):
+    listall, log = tmp_path / "l.txt", tmp_path / "m.log"
+    listall.write_text("END\n")
+    body = "DRSAR_COUNT_BEGIN\nTotal DRC errors found: 0\nDRSAR_COUNT_END\n"
+    log.write_text(body + "DRSAR_DONE\n")
+    assert drc.read_magic(listall, log)["errors"] == 0
+    log.write_text(body)
+    with pytest.raises(DrsarError, match="DRSAR_DONE"):
+        drc.read_magic(listall, log)
+
+
+def test_chain_paths_and_messages(tmp_path, monkeypatch):
+    from drsar.flow import chain
+    monkeypatch.setenv("DRSAR_BUILD", str(tmp_path / "b"))
+    assert chain.resolve("build/comp4/x.json") == tmp_path / "b" / "comp4" / "x.json"
+    assert chain.short(f"gone: {tmp_path / 'b' / 'comp4'}") == "gone: build/comp4"
+    for bad in (None, "", 3):
+        with pytest.raises(DrsarError):
+            chain.resolve(bad)
+    assert chain.disagreements({"a": 1, "b": 2}, {"a": 1, "b": 3}, "s") == ["s.b is 3 but the report gives 2"]
+    assert chain.disagreements({"a": 1}, {}, "s") == ["s has no 'a' (the report gives 1)"]
+
+
 # ---------------------------------------------------------------------------------------------- guard ring
-def _ring_lib(path: Path, cut: bool = False, outside: bool = False, order: int = 0) -> Path:
+def _cuts(lo: float, hi: float, gap: float) -> list[float]:
+    """Cut centres along [lo, hi] whose longest stretch without a cut (ends included) is exactly `gap`."""
+    out, k = [], 1
+    while lo + k * gap < hi - 1e-9:
+        out.append(round(lo + k * gap, 4))
+        k += 1
+    return out
+
+
+def _ring(x0, y0, x1, y1, w=0.4, gap=0.5, met1=False, skip=()) -> list[gdstk.Polygon]:
+    """A p-tap ring (tap, psdm, li1, licon cuts; with met1: metal1 and mcon cuts too) with cut centres `gap` apart
+    along each side of its hole; the sides in `skip` get no cuts."""
+    outer, inner = gdstk.rectangle((x0, y0), (x1, y1)), gdstk.rectangle((x0 + w, y0 + w), (x1 - w, y1 - w))
+    band = gdstk.boolean(outer, inner, "not")
+    out = gdstk.boolean(band, [], "or", layer=65, datatype=44) + gdstk.boolean(band, [], "or", layer=67, datatype=20)
+    out += gdstk.boolean(gdstk.offset(band, 0.125), [], "or", layer=94, datatype=20)
+    centres = {"bottom": [(x, y0 + w / 2) for x in _cuts(x0 + w, x1 - w, gap)],
+               "top": [(x, y1 - w / 2) for x in _cuts(x0 + w, x1 - w, gap)],
+               "left": [(x0 + w / 2, y) for y in _cuts(y0 + w, y1 - w, gap)],
+               "right": [(x1 - w / 2, y) for y in _cuts(y0 + w, y1 - w, gap)]}
+    layers = [(66, 44)] + ([(67, 44)] if met1 else [])
+    if met1:
+        out += gdstk.boolean(band, [], "or", layer=68, datatype=20)
+    for side, pts in centres.items():
+        for (x, y) in (pts if side not in skip else []):
+            for layer, dt in layers:
+                out.append(gdstk.rectangle((x - 0.085, y - 0.085), (x + 0.085, y + 0.085), layer=layer, datatype=dt))
+    return out
+
+
+def _ring_lib(path: Path, cut: bool = False, outside: bool = False, order: int = 0, gap: float = 0.5,
+              met1: bool = False, skip: tuple = (), labels: tuple = ("VSS",)) -> Path:
     """A synthetic layout for the guard-ring check: two device diffusions, a small p-tap ring around one of
-    them and a large ring around both (listed in `order`)."""
+    them and a large ring around both (listed in `order`), both with the texts `labels` on their li1."""
     lib = gdstk.Library()
     c = lib.new_cell("top")
     c.add(gdstk.rectangle((0, 0), (1, 1), layer=65, datatype=20), gdstk.rectangle((3, 0), (4, 1), layer=65, datatype=20))
-
-    def ring(x0, y0, x1, y1, w=0.4):
-        outer, inner = gdstk.rectangle((x0, y0), (x1, y1)), gdstk.rectangle((x0 + w, y0 + w), (x1 - w, y1 - w))
-        shapes = gdstk.boolean(outer, inner, "not", layer=65, datatype=44)
-        psdm = gdstk.boolean(gdstk.offset(shapes, 0.125), [], "or", layer=94, datatype=20)
-        return shapes + psdm
-    small = ring(-1, -1, 2, 2)
-    big = ring(-2, -2, 6 if not outside else 3.5, 3)
+    small = _ring(-1, -1, 2, 2)
+    big = _ring(-2, -2, 6 if not outside else 3.5, 3, gap=gap, met1=met1, skip=skip)
     for group in ([small, big] if order == 0 else [big, small]):
         c.add(*group)
+    for i, text in enumerate(labels):
+        for x0, y0 in ((-1, -1), (-2, -2)):
+            c.add(gdstk.Label(text, (x0 + 0.2 + i * 0.4, y0 + 0.2), layer=67, texttype=5))
     if cut:   # one side of the big ring cut through
         taps = [p for p in c.polygons if (p.layer, p.datatype) == (65, 44)]
         for p in taps:
@@ -365,13 +553,64 @@ def _ring_lib(path: Path, cut: bool = False, outside: bool = False, order: int =
 @pytest.mark.parametrize("order", [0, 1])
 def test_guardring_best_ring_in_both_orders(tmp_path, order):
     res = guardring.check(_ring_lib(tmp_path / "r.gds", order=order), "top")
-    assert res["rings"] == 2 and res["devices"] == 2 and res["enclosed"] == 2 and res["pass"]
+    assert res["rings"] == 2 and res["devices"] == 2 and res["enclosed"] == 2 and res["pass"], res["detail"]
 
 
 @pytest.mark.parametrize("kind", ["cut", "outside"])
 def test_guardring_open_or_short_ring_fails(tmp_path, kind):
     res = guardring.check(_ring_lib(tmp_path / "r.gds", cut=kind == "cut", outside=kind == "outside"), "top")
     assert not res["pass"] and res["enclosed"] == 1 and res["devices"] == 2
+
+
+@pytest.mark.parametrize("met1", [False, True])
+@pytest.mark.parametrize("past", [0.0, 0.005])
+def test_guardring_contact_pitch_edge(tmp_path, met1, past):
+    """Cuts exactly MAX_PITCH apart pass; one grid step (5 nm) more fails (licon alone, and licon with mcon on a
+    ring with metal1)."""
+    res = guardring.check(_ring_lib(tmp_path / "r.gds", gap=guardring.MAX_PITCH + past, met1=met1), "top")
+    sides = res["ring"]["contacts"]["sides"]
+    assert set(sides) == ({"licon", "mcon"} if met1 else {"licon"})
+    worst = max(s["max_gap_um"] for k in sides.values() for s in k.values())
+    assert worst == pytest.approx(guardring.MAX_PITCH + past)
+    assert res["pass"] is (past == 0), res["detail"]
+
+
+@pytest.mark.parametrize("side", guardring.SIDES)
+@pytest.mark.parametrize("met1", [False, True])
+def test_guardring_side_without_contacts_fails(tmp_path, side, met1):
+    res = guardring.check(_ring_lib(tmp_path / "r.gds", met1=met1, skip=(side,)), "top")
+    assert not res["pass"] and res["enclosed"] == 2
+    assert f"{side} side: 0 licon" in " ".join(res["ring"]["contacts"]["problems"])
+    assert res["ring"]["contacts"]["sides"]["licon"][side]["cuts"] == 0
+
+
+@pytest.mark.parametrize("labels, ok", [(("VSS",), True), (("VDD",), False), ((), False), (("VSS", "VDD"), False)])
+def test_guardring_net_must_be_vss_alone(tmp_path, labels, ok):
+    res = guardring.check(_ring_lib(tmp_path / "r.gds", labels=labels), "top")
+    assert res["pass"] is ok and res["ring"]["labels"] == sorted(labels), res["detail"]
+
+
+def test_guardring_traces_the_net_through_cuts(tmp_path):
+    """A VSS text on metal1 reaches the ring only through an mcon: without the cut the ring is unlabelled."""
+    for with_cut, ok in ((True, True), (False, False)):
+        p = _ring_lib(tmp_path / "r.gds", labels=())
+        lib = gdstk.read_gds(str(p))
+        c = lib.cells[0]
+        c.add(gdstk.rectangle((-7, -2), (-1.6, -1.6), layer=68, datatype=20),
+              gdstk.Label("VSS", (-6.5, -1.8), layer=68, texttype=16))
+        if with_cut:
+            c.add(gdstk.rectangle((-1.885, -1.885), (-1.715, -1.715), layer=67, datatype=44))
+        lib.write_gds(str(p))
+        res = guardring.check(p, "top")
+        assert res["pass"] is ok and res["ring"]["labels"] == (["VSS"] if ok else []), res["detail"]
+
+
+def test_guardring_gds_changing_while_read_fails(tmp_path, monkeypatch):
+    p = _ring_lib(tmp_path / "r.gds")
+    shas = iter(["a" * 64, "b" * 64])
+    monkeypatch.setattr(guardring.tools, "sha256_file", lambda path, what="": next(shas))
+    with pytest.raises(DrsarError, match="changed while it was read"):
+        guardring.check(p, "top")
 
 
 def test_guardring_tap_without_psdm_is_no_ring(tmp_path):
@@ -403,3 +642,24 @@ def test_guardring_no_devices_fails(tmp_path):
     lib.write_gds(str(tmp_path / "e.gds"))
     res = guardring.check(tmp_path / "e.gds", "top")
     assert not res["pass"] and res["devices"] == 0
+
+
+def test_gds_copy_for_the_tools_and_its_hash(tmp_path, monkeypatch):
+    """The tools read a copy of the GDS whose sha256 the report records; a GDS that changes while it is copied,
+    or a copy that changes during the run, is an error."""
+    from drsar import tools
+    gds = tmp_path / "c.gds"
+    gds.write_bytes(b"layout bytes")
+    copy, sha = magic.snapshot_gds(gds, tmp_path / "run", "c")
+    assert copy.read_bytes() == gds.read_bytes() and sha == tools.sha256_file(gds)
+    magic.check_unchanged(copy, sha)
+    copy.write_bytes(b"other bytes")
+    with pytest.raises(DrsarError, match="changed during the run"):
+        magic.check_unchanged(copy, sha)
+    with pytest.raises(DrsarError, match="own copy"):
+        magic.snapshot_gds(copy, tmp_path / "run", "c")
+    real = tools.sha256_file
+    calls = iter(range(3))
+    monkeypatch.setattr(magic.tools, "sha256_file", lambda p, what="": real(p) + str(next(calls)))
+    with pytest.raises(DrsarError, match="changed while it was read"):
+        magic.snapshot_gds(gds, tmp_path / "run2", "c")

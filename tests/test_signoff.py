@@ -24,6 +24,14 @@ def spec() -> dict:
     return specmod.load()
 
 
+@pytest.fixture(autouse=True)
+def reports_read_again(monkeypatch):
+    """The synthetic sets have no tool reports: drsar.flow.chain.verify (tested on real reports in
+    tests/test_flow_chain.py and tests/test_signoff_chain.py) answers as for a layout whose reports all read again."""
+    from drsar.flow import chain
+    monkeypatch.setattr(chain, "verify", lambda spec, cell: {t: [] for t in chain.TERMS})
+
+
 @pytest.fixture
 def clean() -> dict:
     data = json.loads((CASES / "signoff_comp4_clean.json").read_text())
@@ -65,8 +73,7 @@ def test_clean_set_passes(spec, clean):
     rep = signoff.judge(spec, CELL, clean, [])
     assert rep["verdict"] == "pass", {t: r["detail"] for t, r in rep["terms"].items()}
     assert rep["exit"] == 0
-    assert set(rep["terms"]) == set(signoff.term_names(spec)) == {
-        "schematic_figures", "extracted_figures", "magic_drc", "klayout_drc", "lvs", "port_order", "guard_ring"}
+    assert set(rep["terms"]) == set(signoff.term_names(spec)) == set(TERMS)
 
 
 def test_judged_limits_are_the_specs(spec, clean):
@@ -242,11 +249,15 @@ def _break(term: str, r: dict, spec: dict) -> None:
     elif term == "guard_ring":
         r["guardring"]["enclosed"] = r["guardring"]["devices"] - 1
         r["guardring"]["pass"] = False
+    elif term in ("extraction", "chain"):       # only the tool reports read again can fail these
+        r["chain"][term] = [f"planted {term} problem"]
     else:
         raise AssertionError(term)
 
 
-TERMS = ["schematic_figures", "extracted_figures", "magic_drc", "klayout_drc", "lvs", "port_order", "guard_ring"]
+TERMS = ["schematic_figures", "extracted_figures", "magic_drc", "klayout_drc", "lvs", "port_order", "guard_ring",
+         "extraction", "chain"]
+LAYOUT = ["magic_drc", "klayout_drc", "lvs", "port_order", "guard_ring", "extraction", "chain"]
 
 
 @pytest.mark.parametrize("term", TERMS)
@@ -259,7 +270,29 @@ def test_each_term_fails_alone(spec, clean, term):
     assert rep["verdict"] == "fail" and rep["exit"] == 1
 
 
-@pytest.mark.parametrize("term", ["magic_drc", "klayout_drc", "lvs", "port_order", "guard_ring"])
+@pytest.mark.parametrize("term", LAYOUT)
+def test_a_problem_found_reading_the_reports_again_fails_its_term_alone(spec, clean, term):
+    """The summaries may all say pass: a problem drsar.flow.chain.verify finds in the tool reports themselves (a
+    report cut short, a GDS changed after the step, an extracted netlist that does not chain) fails its term."""
+    r = copy.deepcopy(clean)
+    r["chain"][term] = ["planted: the report changed after the step wrote it"]
+    rep = signoff.judge(spec, CELL, r, [])
+    assert [t for t, x in rep["terms"].items() if x["verdict"] == "fail"] == [term]
+    assert "planted" in rep["terms"][term]["detail"] and rep["exit"] == 1
+
+
+@pytest.mark.parametrize("answer", [None, {}, {"magic_drc": "not a list"}])
+def test_reports_not_read_again_fail_every_layout_term(spec, clean, answer):
+    r = copy.deepcopy(clean)
+    if answer is None:
+        del r["chain"]
+    else:
+        r["chain"] = answer
+    rep = signoff.judge(spec, CELL, r, [])
+    assert {t for t, x in rep["terms"].items() if x["verdict"] == "fail"} == set(LAYOUT)
+
+
+@pytest.mark.parametrize("term", LAYOUT)
 def test_layout_terms_fail_even_with_every_figure_listed(spec, clean, term):
     everything = [{"id": f"x{n}", "kind": "figure", "ref": f"cells.{CELL}.limits.{n}"}
                   for n in specmod.cell_limits(spec, CELL)]
@@ -375,6 +408,7 @@ def test_missing_input_fails_its_terms(spec, clean, key):
 
 
 def _write_build(root: Path, clean: dict, spec: dict | None = None) -> None:
+    clean = {k: v for k, v in clean.items() if k in signoff.INPUTS}
     """The result set as build files under `root` (DRSAR_BUILD): each bench view gets a small DUT netlist of its
     own, named by the result with its sha256 and the inputs hash drsar bench would record for it now."""
     from drsar.bench import run as benchrun
@@ -472,27 +506,25 @@ def test_unknown_cell_is_an_error(spec, clean):
         signoff.judge(spec, "comp9", clean, [])
 
 
-def test_cli_exit_codes(spec, clean, tmp_path):
-    """`drsar signoff comp4` end to end in a folder of its own: 0 on the clean set, 1 on an unlisted miss and on a
-    DRC error, 2 on a missing input."""
-    import os
+def test_cli_exit_codes(spec, clean, tmp_path, monkeypatch, capsys):
+    """`drsar signoff comp4` through the command line in a folder of its own: 0 on the clean set, 1 on an unlisted
+    miss and on a DRC error, 2 (one line on stderr) on a missing input. In-process, so that the synthetic set's
+    reports-read-again answer (the autouse fixture) holds; the subprocess form is in tests/test_signoff_chain.py."""
     import shutil
-    import subprocess
-    import sys
+    from drsar import cli
     root = tmp_path / "root"
     (root / "spec").mkdir(parents=True)
     repo = Path(__file__).resolve().parent.parent
     for f in ("drsar.toml", "unmet.toml"):
         shutil.copy(repo / "spec" / f, root / "spec" / f)
-    env = dict(os.environ, DRSAR_ROOT=str(root), DRSAR_BUILD=str(root / "build"))
+    monkeypatch.setenv("DRSAR_ROOT", str(root))
+    monkeypatch.setenv("DRSAR_BUILD", str(root / "build"))
 
-    def run() -> subprocess.CompletedProcess:
-        return subprocess.run([sys.executable, "-m", "drsar.cli", "signoff", CELL], cwd=root, env=env,
-                              capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+    def run() -> int:
+        return cli.main(["signoff", CELL])
 
-    _write_build(root / "build", clean)
-    cp = run()
-    assert cp.returncode == 0, cp.stdout + cp.stderr
+    _write_build(root / "build", clean, spec)
+    assert run() == 0
     assert (root / "docs" / f"{CELL}.md").is_file()
     from drsar import unmet
     entries = unmet.load(root / "spec" / "unmet.toml")
@@ -502,16 +534,18 @@ def test_cli_exit_codes(spec, clean, tmp_path):
     view, name = free[0]
     bad = copy.deepcopy(clean)
     bad[view]["corners"]["ss"][name] = past(spec["cells"][CELL]["limits"][name]["limit"], "max")
-    _write_build(root / "build", bad)
-    cp = run()
-    assert cp.returncode == 1 and f"{view} {name}" in cp.stdout
+    _write_build(root / "build", bad, spec)
+    capsys.readouterr()
+    assert run() == 1 and f"{view} {name}" in capsys.readouterr().out
     bad = copy.deepcopy(clean)
     bad["drc"]["magic"]["errors"] = 2
-    _write_build(root / "build", bad)
-    assert run().returncode == 1
+    _write_build(root / "build", bad, spec)
+    assert run() == 1
     (root / "build" / CELL / "guardring" / "guardring.json").unlink()
-    cp = run()
-    assert cp.returncode == 2 and len(cp.stderr.strip().splitlines()) == 1 and "guardring.json" in cp.stderr
+    capsys.readouterr()
+    assert run() == 2
+    err = capsys.readouterr().err
+    assert len(err.strip().splitlines()) == 1 and "guardring.json" in err
 
 
 def _stale_view(spec, tmp_path, monkeypatch, view, data_change=None, spec_change=None, net_change=None):

@@ -28,7 +28,9 @@ from .units import show
 from .tools import git_commit, sha256_file
 
 COMMAND = "drsar signoff {cell}"
-LAYOUT_TERMS = ("magic_drc", "klayout_drc", "lvs", "port_order", "guard_ring")
+# terms never on the unmet list: a failure fails sign-off (DRC, LVS, ports, ring, the extraction and the chain of
+# reports that ties the figures to the layout)
+LAYOUT_TERMS = ("magic_drc", "klayout_drc", "lvs", "port_order", "guard_ring", "extraction", "chain")
 TERM_TITLES = {
     "schematic_figures": "schematic figures",
     "extracted_figures": "extracted figures",
@@ -37,6 +39,8 @@ TERM_TITLES = {
     "lvs": "LVS",
     "port_order": "port order",
     "guard_ring": "guard ring",
+    "extraction": "extraction",
+    "chain": "report chain",
 }
 # where each input lives under build/<cell>/ (the file contracts of the flow and the benches)
 INPUTS = {
@@ -86,6 +90,8 @@ def load_results(spec: dict, cell: str) -> dict:
                 results["errors"][key] = f"{rel(p)}: {stale}"
                 continue
         results[key] = data
+    from .flow import chain as chainmod
+    results["chain"] = chainmod.verify(spec, cell)
     return results
 
 
@@ -386,16 +392,43 @@ def _judge_guardring(cell: str, data: dict | None, error: str | None) -> dict:
         if rings < 1:
             why.append("no closed tap ring found")
         if devices < 1:
-            why.append("no devices found")
+            why.append("no device diffusions found")
         if enclosed != devices:
-            why.append(f"{enclosed} of {devices} devices inside a ring")
+            why.append(f"{enclosed} of {devices} device diffusions inside a ring")
         if not flag:
             why.append("guardring.pass is false")
-        summary = f"{rings} ring(s), {enclosed} of {devices} devices enclosed"
+        summary = (f"{rings} ring(s), {enclosed} of {devices} device diffusions enclosed, contacted on every side, "
+                   f"on {data.get('net', 'its net')}")
         return {"verdict": "fail" if why else "pass", "detail": "; ".join(why + ([detail] if why and detail else []))
                 or summary, "rings": rings, "devices": devices, "enclosed": enclosed}
     except Bad as exc:
         return {"verdict": "fail", "detail": str(exc)}
+
+
+CHAIN_PASS = {"extraction": "the extracted netlist matches the reference in netgen, holds a plausible parasitic "
+                            "capacitance on every routed net, every nfet body on VSS",
+              "chain": "GDS -> DRC, LVS, ring, extraction -> extracted netlist -> extracted bench: every sha256 "
+                       "matches"}
+
+
+def _judge_chain(terms: dict, chain: dict | None) -> None:
+    """The tool reports read again and the chain of hashes (drsar.flow.chain.verify's problems per term): a problem
+    fails its term on top of what the summaries say; a term chain.verify did not report on fails."""
+    from .flow import chain as chainmod
+    for t in chainmod.TERMS:
+        got = chain.get(t) if isinstance(chain, dict) else None
+        if not isinstance(got, list):
+            why = ["the tool reports were not read again (drsar.flow.chain.verify gave nothing for this term)"]
+        else:
+            why = [str(x) for x in got]
+        base = terms.get(t, {"verdict": "pass", "detail": CHAIN_PASS.get(t, "")})
+        if why:
+            more = f" (+{len(why) - 3} more)" if len(why) > 3 else ""
+            detail = "; ".join(why[:3]) + more
+            terms[t] = {**base, "verdict": "fail", "detail": detail if base["verdict"] == "pass"
+                        else f"{base['detail']}; {detail}"}
+        else:
+            terms[t] = base
 
 
 def listed(entries: list[dict], cell: str, view: str, figure: str) -> bool:
@@ -424,6 +457,7 @@ def judge(spec: dict, cell: str, results: dict, unmet: list[dict] | None = None)
     report["terms"]["lvs"] = lvs
     report["terms"]["port_order"] = port
     report["terms"]["guard_ring"] = _judge_guardring(cell, results.get("guardring"), errors.get("guardring"))
+    _judge_chain(report["terms"], results.get("chain"))
     unmet = unmet or []
     unlisted = []
     for view, vd in report["views_data"].items():

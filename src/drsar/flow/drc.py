@@ -2,6 +2,8 @@
 
 Both counts are read from the tools' own reports; a missing line, an unparsed line, a missing or malformed report
 or a crash is an error (DrsarError), never a zero. The cell passes only when both decks report zero errors.
+The decks read a copy of the GDS in the run folder; drc.json records its sha256 and the paths and sha256 of the
+reports and logs, so that drsar.flow.chain can read them again and tie them to the GDS that is signed off.
 Density and fill are not checked here: they belong to a finished tile (see the unmet list)."""
 from __future__ import annotations
 
@@ -112,17 +114,28 @@ def parse_lyrdb(path: Path, cell: str | None = None) -> tuple[int, dict[str, int
     return n, per
 
 
+def read_magic(listall: Path, log: Path) -> dict:
+    """Magic's DRC figures read from its listall report and its log (the count section between the script's
+    markers, and the end-of-script line): the drc.json "magic" record without paths."""
+    for p, what in ((listall, "Magic DRC report"), (log, "Magic DRC log")):
+        if not p.is_file():
+            raise DrsarError(f"{what} missing: {p}")
+    text = log.read_text()
+    if magic.DONE not in text.splitlines():
+        raise DrsarError(f"Magic DRC log {log.name} has no {magic.DONE} line (Magic did not finish, or the log is "
+                         "truncated)")
+    count = parse_magic_count(text)
+    boxes, rules = parse_listall(listall.read_text())
+    return {"errors": max(count, boxes), "count_total": count, "listall_areas": boxes, "rules": rules}
+
+
 def run_magic(spec: dict, gds: Path, cell: str, rundir: Path) -> dict:
     listall = rundir / "magic_listall.txt"
+    log = rundir / "magic_drc.log"
     magic.fresh(listall)
     body = magic.load_gds(gds, cell) + "\n" + magic.render("drc.tcl", LISTALL=magic.tcl_quote(listall))
-    out = magic.run(spec, body, rundir, "magic_drc")
-    count = parse_magic_count(out)
-    if not listall.is_file():
-        raise DrsarError(f"Magic DRC report missing: {listall}")
-    boxes, rules = parse_listall(listall.read_text())
-    return {"errors": max(count, boxes), "count_total": count, "listall_areas": boxes, "rules": rules,
-            "report": rel(listall), "log": rel(rundir / "magic_drc.log")}
+    magic.run(spec, body, rundir, "magic_drc")
+    return {**read_magic(listall, log), **magic.file_record({"report": listall, "log": log})}
 
 
 def klayout_flags(spec: dict) -> list[str]:
@@ -135,25 +148,29 @@ def klayout_flags(spec: dict) -> list[str]:
 def run_klayout(spec: dict, gds: Path, cell: str, rundir: Path) -> dict:
     deck = kit_file(magic.process(spec), KLAYOUT_DECK)
     report = (rundir / f"{cell}_mr.lyrdb").resolve()
+    log = rundir / "klayout_drc.log"
     magic.fresh(report)
     cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds.resolve()}", "-rd", f"top_cell={cell}",
            "-rd", f"report={report}"]
     for f in klayout_flags(spec):
         cmd += ["-rd", f"{f}=1"]
     cmd += ["-rd", "thr=1"]
-    tools.run(cmd, cwd=rundir, log=rundir / "klayout_drc.log")
+    tools.run(cmd, cwd=rundir, log=log)
     n, per = parse_lyrdb(report, cell)
-    return {"errors": n, "rules": per, "flags": klayout_flags(spec), "report": rel(report),
-            "log": rel(rundir / "klayout_drc.log")}
+    return {"errors": n, "rules": per, "flags": klayout_flags(spec),
+            **magic.file_record({"report": report, "log": log})}
 
 
 def check(spec: dict, cell: str, gds: Path | None = None, rundir: Path | None = None) -> dict:
+    """Both decks on a copy of the GDS in the run folder (the bytes whose sha256 drc.json records)."""
     gds = magic.require_gds(gds or magic.default_gds(cell))
     rundir = rundir or magic.step_dir(cell, "drc")
     rundir.mkdir(parents=True, exist_ok=True)
-    m = run_magic(spec, gds, cell, rundir)
-    k = run_klayout(spec, gds, cell, rundir)
-    return {"cell": cell, "gds": rel(gds), "magic": m, "klayout": k,
+    judged, sha = magic.snapshot_gds(gds, rundir, cell)
+    m = run_magic(spec, judged, cell, rundir)
+    k = run_klayout(spec, judged, cell, rundir)
+    magic.check_unchanged(judged, sha)
+    return {"cell": cell, "gds": rel(gds), "gds_sha256": sha, "magic": m, "klayout": k,
             "not_checked": NOT_CHECKED, "pass": m["errors"] == 0 and k["errors"] == 0}
 
 

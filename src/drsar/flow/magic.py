@@ -4,12 +4,13 @@ from __future__ import annotations
 
 import json
 import re
+import shutil
 from pathlib import Path
 from typing import Any
 
 from .. import tools
 from ..errors import DrsarError
-from ..paths import TCL, cell_dir, kit_file
+from ..paths import TCL, cell_dir, kit_file, rel
 
 DONE = "DRSAR_DONE"
 FAIL = "DRSAR_ERROR:"
@@ -93,6 +94,37 @@ def require_gds(gds: Path) -> Path:
     if not gds.is_file():
         raise DrsarError(f"GDS not found: {gds} (run `drsar gds <cell>` first)")
     return gds.resolve()
+
+
+def snapshot_gds(gds: Path, rundir: Path, cell: str) -> tuple[Path, str]:
+    """Copy the GDS into the run folder; the tools read the copy. Returns (copy, sha256 of the copy), so the hash a
+    report records is the hash of the very bytes judged. A GDS that changes while it is copied is an error."""
+    gds = require_gds(gds)
+    before = tools.sha256_file(gds, "GDS")
+    rundir.mkdir(parents=True, exist_ok=True)
+    copy = (rundir / f"{cell}.judged.gds").resolve()
+    if copy == gds:
+        raise DrsarError(f"the GDS to judge is the run folder's own copy ({gds}): give the cell's GDS")
+    shutil.copyfile(gds, copy)
+    judged = tools.sha256_file(copy, "GDS copy")
+    if not before == judged == tools.sha256_file(gds, "GDS"):
+        raise DrsarError(f"GDS {gds} changed while it was read: run the step again")
+    return copy, judged
+
+
+def check_unchanged(copy: Path, sha: str) -> None:
+    """The run folder's GDS copy still holds the bytes hashed before the tools ran."""
+    if tools.sha256_file(copy, "GDS copy") != sha:
+        raise DrsarError(f"the judged GDS copy {copy} changed during the run: run the step again")
+
+
+def file_record(files: dict[str, Path]) -> dict:
+    """Paths (relative, drsar.paths.rel) and sha256 of a step's output files, for the chain to read again."""
+    out = {}
+    for key, p in files.items():
+        out[key] = rel(p)
+        out[f"{key}_sha256"] = tools.sha256_file(p, key)
+    return out
 
 
 def step_dir(cell: str, step: str) -> Path:

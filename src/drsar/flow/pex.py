@@ -7,7 +7,18 @@ the same extraction options: Magic 8.3's extresist double-counts coupling capaci
 bug tracker; see pex.json "rc.why"). drsar rewrites the .res.ext/.ext between `extresist all` and `ext2spice extresist on`
 (each net's substrate cap spread over its subnodes in Magic's own proportions and removed from the node line;
 each coupling cap kept once, on a node of its net) and trusts the RC netlist only when every net's total C
-matches the C-only run within RC_TOLERANCE. Otherwise rc.status is "untrusted" and the benches use C-only."""
+matches the C-only run within RC_TOLERANCE. Otherwise rc.status is "untrusted" and the benches use C-only.
+
+The C-only netlist is judged before any bench uses it (pex.json, `drsar pex` fails otherwise):
+- netgen compares it with the reference, device by device, with the kit's setup file (the same W and L tolerance
+  as LVS) and its parasitic capacitors ignored (tcl/netgen_pex.tcl: the kit's file has no rule for them);
+- every nfet body is on VSS (the guard ring's net, as the substrate);
+- its per-net total capacitance is within PLAUSIBLE_FACTOR of a check extraction's (a separate Magic run with
+  other options, read from its .ext records by read_ext, not from a netlist), and never zero on a routed net (a
+  port, or a net with two or more device terminals).
+pex.json records the sha256 of the GDS bytes extracted (a copy in the run folder that Magic reads), of the
+reference, of the netlist it wrote (netlist_sha256: the file the extracted bench simulates) and of the files the
+checks read, so that drsar.flow.chain can read them again."""
 from __future__ import annotations
 
 import math
@@ -15,12 +26,24 @@ import re
 import shutil
 from pathlib import Path
 
+from .. import tools
 from ..errors import DrsarError
 from ..netlist import subckt_ports
 from ..paths import rel
 from . import lvs, magic
 
 RC_TOLERANCE = 0.01   # relative, per net: RC total C vs the C-only total of the same extraction options
+# Per net, the netlist's total C over the check extraction's must lie in [1/F, F]. Both are Magic's model of the
+# same layout, read from different files by different readers (a separate run with Magic's default options, its
+# .ext records; the netlist's C lines); on two comp4 layouts they agreed within 0.7 % on every net. F = 1.1
+# leaves room for option effects of that order (and of the 1 % by which `extract do resistance` moves substrate
+# caps: sky130A analog flow notes, Extraction (Magic)); caps zeroed, or scaled by less than 1/F or more than F
+# on any net, fail.
+PLAUSIBLE_FACTOR = 1.1
+BODY_NET = "VSS"
+NFET_PREFIX = "sky130_fd_pr__nfet"
+EXT_KEYWORDS = ("timestamp", "version", "tech", "style", "scale", "resistclasses", "parameters", "port", "node",
+                "substrate", "cap", "device", "equiv", "attr", "killnode", "merge", "use", "fet")
 SUFFIX = re.compile(r"^(.*)\.[nt]\d+$")
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
 NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
@@ -69,6 +92,141 @@ def parse_caps(text: str, what: str) -> list[tuple[str, str, float]]:
             raise DrsarError(f"{what}: capacitor value out of range in {s!r}")
         caps.append((f[1], f[2], val))
     return caps
+
+
+def parse_netlist(text: str, cell: str, what: str) -> dict:
+    """The C-only extracted netlist, strictly: one `.subckt <cell>` ... `.ends` block of X (device) and C lines
+    (comments and blank lines allowed, nothing after .ends but `.end`). Returns ports, devices (name, nodes,
+    model) and caps. A truncated or garbled netlist is an error."""
+    if not text.endswith("\n"):
+        raise DrsarError(f"{what}: does not end with a newline (truncated)")
+    ports = subckt_ports(text, cell, what)
+    devices, state = [], "head"
+    for line in _logical_lines(text):
+        s = line.strip()
+        low = s.lower()
+        if not s or s.startswith("*"):
+            continue
+        if state == "head" and low.startswith(".subckt "):
+            state = "body"
+        elif state == "body" and low.startswith(".ends"):
+            state = "tail"
+        elif state == "body" and s[0] in "Xx":
+            f = [t for t in s.split() if "=" not in t]
+            if len(f) < 3:
+                raise DrsarError(f"{what}: unparsed device line {s!r}")
+            devices.append((f[0], f[1:-1], f[-1]))
+        elif state == "body" and s[0] in "Cc":
+            continue
+        elif state == "tail" and low == ".end":
+            continue
+        else:
+            raise DrsarError(f"{what}: unparsed line {s!r}")
+    if state != "tail":
+        raise DrsarError(f"{what}: no .ends after '.subckt {cell}' (truncated)")
+    return {"ports": ports, "devices": devices, "caps": parse_caps(text, what)}
+
+
+def routed_nets(ports: list[str], devices: list[tuple[str, list[str], str]]) -> set[str]:
+    """Nets that carry a signal: the ports, and nets with two or more device terminals."""
+    seen: dict[str, int] = {}
+    for _, nodes, _ in devices:
+        for n in nodes:
+            seen[n] = seen.get(n, 0) + 1
+    return set(ports) | {n for n, k in seen.items() if k >= 2}
+
+
+def off_body(devices: list[tuple[str, list[str], str]], net: str = BODY_NET) -> list[str]:
+    """The nfets whose body (fourth terminal) is not on `net`."""
+    return [f"{name} body {nodes[3] if len(nodes) == 4 else '?'}" for name, nodes, model in devices
+            if model.startswith(NFET_PREFIX) and (len(nodes) != 4 or nodes[3] != net)]
+
+
+def _num(s: str, line: str) -> float:
+    try:
+        v = float(s)
+    except ValueError:
+        raise DrsarError(f".ext: unparsed number {s!r} in {line!r}") from None
+    if not math.isfinite(v):
+        raise DrsarError(f".ext: number out of range in {line!r}")
+    return v
+
+
+def read_ext(text: str) -> dict[str, float]:
+    """Per-net total capacitance (F) from a flat Magic .ext: a node's substrate cap counts for the node and for
+    the substrate node, a coupling cap for both of its nets (as per_net counts a netlist's C lines). Every record
+    must be one Magic writes; a truncated or garbled file is an error."""
+    if not text.endswith("\n"):
+        raise DrsarError(".ext: does not end with a newline (truncated)")
+    cscale, sub = None, None
+    node_c: dict[str, float] = {}
+    couple: list[tuple[str, str, float]] = []
+    alias: dict[str, str] = {}
+    for line in text.splitlines():
+        f = line.split()
+        if not f:
+            continue
+        if f[0] not in EXT_KEYWORDS:
+            raise DrsarError(f".ext: unparsed line {line!r}")
+        if f[0] == "scale":
+            if len(f) != 4:
+                raise DrsarError(f".ext: unparsed scale line {line!r}")
+            cscale = _num(f[2], line)
+        elif f[0] in ("node", "substrate"):
+            if len(f) < 6:
+                raise DrsarError(f".ext: unparsed {f[0]} line {line!r}")
+            _, c, _, _ = (_num(v, line) for v in f[2:6])
+            node_c[_q(f[1])] = c
+            if f[0] == "substrate":
+                sub = _q(f[1])
+        elif f[0] == "cap":
+            if len(f) != 4:
+                raise DrsarError(f".ext: unparsed cap line {line!r}")
+            couple.append((_q(f[1]), _q(f[2]), _num(f[3], line)))
+        elif f[0] == "equiv":
+            if len(f) != 3:
+                raise DrsarError(f".ext: unparsed equiv line {line!r}")
+            alias[_q(f[2])] = _q(f[1])
+    if cscale is None or not node_c:
+        raise DrsarError(".ext: no scale line or no node records (not a finished extraction)")
+    if sub is None and any(node_c.values()):
+        raise DrsarError(".ext: node capacitance but no substrate record")
+    caps = [(n, sub, c) for n, c in node_c.items() if n != sub and c] + couple
+    name = lambda n: alias.get(n, n)
+    tot = per_net([(name(a), name(b), c * cscale * 1e-18) for a, b, c in caps])
+    for n in node_c:
+        tot.setdefault(name(n), 0.0)
+    return tot
+
+
+def plausibility(nets: dict[str, float], check: dict[str, float], routed: set[str],
+                 factor: float = PLAUSIBLE_FACTOR) -> dict:
+    """The netlist's per-net totals against the check extraction's: a ratio per net (netlist / check), the least
+    and greatest, and the problems (a ratio outside [1/factor, factor], a net in one and not the other, zero C on
+    a routed net)."""
+    ratio: dict[str, float] = {}
+    bad = []
+    for n in sorted(set(nets) | set(check) | routed):
+        a, b = nets.get(n), check.get(n)
+        if a is None or b is None:
+            bad.append(f"net {n} is {'not in the netlist' if a is None else 'not in the check extraction'}")
+            continue
+        if n in routed and a <= 0:
+            bad.append(f"routed net {n} has zero capacitance")
+        if b > 0:
+            ratio[n] = a / b
+        elif a > 0:
+            ratio[n] = math.inf
+    for n, r in ratio.items():
+        if not (1 / factor <= r <= factor):
+            bad.append(f"net {n}: {nets[n] * 1e15:.4g} fF is {r:.3g} x the check extraction's "
+                       f"{check[n] * 1e15:.4g} fF (allowed {1 / factor:.3g} to {factor:.3g})")
+    least = min(ratio.values(), default=None)
+    greatest = max(ratio.values(), default=None)
+    return {"factor": factor, "least_ratio": least if least is None or math.isfinite(least) else "inf",
+            "greatest_ratio": greatest if greatest is None or math.isfinite(greatest) else "inf",
+            "per_net_ratio": {k: (round(v, 5) if math.isfinite(v) else "inf") for k, v in ratio.items()},
+            "routed_nets": sorted(routed), "ok": not bad and bool(ratio), "problems": bad}
 
 
 def count_elements(text: str, letter: str) -> int:
@@ -287,29 +445,66 @@ def rc_summary(r: dict) -> dict:
             "baseline": rel(r["c_same"]), "nets": r["record"], "why": why}
 
 
+def check_extraction(spec: dict, gds: Path, cell: str, rundir: Path) -> Path:
+    """The separate Magic run whose .ext records judge the netlist's capacitance (tcl/pex_check.tcl)."""
+    ext = (rundir / f"{cell}.ext").resolve()
+    magic.fresh(ext)
+    magic.run(spec, flat_script(gds, cell, "pex_check.tcl", EXT=magic.tcl_quote(ext)), rundir, "magic_pex_check")
+    return ext
+
+
+def netgen_check(spec: dict, netlist: Path, ref: Path, cell: str, rundir: Path) -> dict:
+    """netgen: the extracted netlist against the reference with the kit's setup and its capacitors ignored."""
+    rundir.mkdir(parents=True, exist_ok=True)
+    setup = rundir / "netgen_setup.tcl"
+    setup.write_text(magic.render("netgen_pex.tcl", SETUP=magic.tcl_quote(lvs.setup_file(spec))) + "\n")
+    files = lvs.run_netgen(setup, netlist, ref, cell, rundir, f"{cell}_pex_lvs")
+    rec = lvs.netgen_record(files, cell)
+    return {**rec, "ok": lvs.netgen_ok(rec), **magic.file_record({**files, "setup": setup})}
+
+
+def judge_netlist(netlist: Path, ext: Path, cell: str) -> tuple[dict, dict, dict]:
+    """Read the netlist and the check .ext again: (parsed netlist, plausibility record, body record)."""
+    parsed = parse_netlist(netlist.read_text(), cell, f"extracted {netlist.name}")
+    if not ext.is_file():
+        raise DrsarError(f"check extraction missing: {ext}")
+    nets = per_net(parsed["caps"])
+    plaus = plausibility(nets, read_ext(ext.read_text()), routed_nets(parsed["ports"], parsed["devices"]))
+    off = off_body(parsed["devices"])
+    bodies = {"net": BODY_NET, "nfets": sum(m.startswith(NFET_PREFIX) for _, _, m in parsed["devices"]),
+              "off": off, "ok": not off}
+    return parsed, plaus, bodies
+
+
 def check(spec: dict, cell: str, gds: Path, ref: Path, rundir: Path, rc: bool = True) -> dict:
     gds = magic.require_gds(gds)
     ref = Path(ref)
     if not ref.is_file():
         raise DrsarError(f"reference netlist not found: {ref} (run `drsar netlist`)")
     rundir.mkdir(parents=True, exist_ok=True)
-    out = extract_c(spec, gds, cell, rundir / "c", rundir / f"{cell}_pex.spice")
-    text = out.read_text()
+    judged, gds_sha = magic.snapshot_gds(gds, rundir, cell)
+    ref_sha = tools.sha256_file(ref, "reference netlist")
+    out = extract_c(spec, judged, cell, rundir / "c", rundir / f"{cell}_pex.spice")
+    ext = check_extraction(spec, judged, cell, rundir / "check")
+    ng = netgen_check(spec, out, ref, cell, rundir / "netgen")
+    parsed, plaus, bodies = judge_netlist(out, ext, cell)
     ref_ports = subckt_ports(ref.read_text(), cell, f"reference {ref.name}")
-    pex_ports = subckt_ports(text, cell, f"extracted {out.name}")
-    caps = parse_caps(text, out.name)
-    nets = per_net(caps)
-    res = {"cell": cell, "gds": rel(gds), "netlist": rel(out), "mode": "c",
-           "total_cap_F": total(caps), "capacitors": len(caps), "nets": nets,
-           "port_order": {"reference": ref_ports, "extracted": pex_ports, "ok": ref_ports == pex_ports},
+    caps = parsed["caps"]
+    res = {"cell": cell, "gds": rel(gds), "gds_sha256": gds_sha, "reference": rel(ref), "reference_sha256": ref_sha,
+           "netlist": rel(out), "netlist_sha256": tools.sha256_file(out, "extracted netlist"), "mode": "c",
+           "total_cap_F": total(caps), "capacitors": len(caps), "nets": per_net(caps),
+           "port_order": {"reference": ref_ports, "extracted": parsed["ports"], "ok": ref_ports == parsed["ports"]},
+           "netgen": ng,
+           "plausibility": {**plaus, **magic.file_record({"check_ext": ext})},
+           "nfet_bodies": bodies,
            "rc": {"status": "untrusted", "why": "not run"}}
     if rc:
         try:
-            r = rc_extraction(spec, gds, cell, rundir / "rc")
+            r = rc_extraction(spec, judged, cell, rundir / "rc")
             res["rc"] = rc_summary(r)
             # `extract do resistance` moves substrate caps a little: how far the C-only baseline of the RC run
             # is from the benches' C-only netlist, per net (worst), for the record
-            res["rc"]["baseline_vs_c_only_worst"] = round(worst_deviation(compare_nets(nets, r["base"])), 5)
+            res["rc"]["baseline_vs_c_only_worst"] = round(worst_deviation(compare_nets(res["nets"], r["base"])), 5)
             rc_ports = subckt_ports(r["rc"].read_text(), cell, f"RC netlist {r['rc'].name}")
             res["rc"]["port_order_ok"] = rc_ports == ref_ports
             if rc_ports != ref_ports:
@@ -317,7 +512,10 @@ def check(spec: dict, cell: str, gds: Path, ref: Path, rundir: Path, rc: bool = 
                 res["rc"]["why"] = f"RC netlist ports {rc_ports} differ from the reference's. " + res["rc"]["why"]
         except DrsarError as exc:
             res["rc"] = {"status": "untrusted", "why": f"RC extraction did not complete: {exc}"}
-    res["pass"] = res["port_order"]["ok"] and len(caps) > 0
+    magic.check_unchanged(judged, gds_sha)
+    if tools.sha256_file(ref, "reference netlist") != ref_sha:
+        raise DrsarError(f"reference {ref} changed during the run: run pex again")
+    res["pass"] = bool(res["port_order"]["ok"] and caps and ng["ok"] and plaus["ok"] and bodies["ok"])
     return res
 
 
@@ -327,8 +525,11 @@ def main(spec: dict, cell: str) -> int:
     magic.fresh(out)
     res = check(spec, cell, magic.default_gds(cell), lvs.reference_path(cell), rundir)
     magic.write_json(out, res)
-    po = res["port_order"]
+    po, pl = res["port_order"], res["plausibility"]
     print(f"pex {cell}: C-only {res['capacitors']} caps, {res['total_cap_F'] * 1e15:.2f} fF total, port order "
-          f"{'ok' if po['ok'] else 'WRONG ' + ' '.join(po['extracted'])}; RC {res['rc']['status']} "
-          f"-> {'PASS' if res['pass'] else 'FAIL'} ({rel(out)})")
+          f"{'ok' if po['ok'] else 'WRONG ' + ' '.join(po['extracted'])}; netgen vs reference "
+          f"'{res['netgen']['final']}'{'' if res['netgen']['ok'] else ' FAIL'}; per-net C vs check extraction "
+          f"{'ok' if pl['ok'] else 'FAIL: ' + '; '.join(pl['problems'][:3])}; nfet bodies on {BODY_NET} "
+          f"{'ok' if res['nfet_bodies']['ok'] else 'FAIL: ' + ', '.join(res['nfet_bodies']['off'][:4])}; "
+          f"RC {res['rc']['status']} -> {'PASS' if res['pass'] else 'FAIL'} ({rel(out)})")
     return 0 if res["pass"] else 1

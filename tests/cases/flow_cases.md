@@ -13,5 +13,7 @@ tools' own output files, renamed so that .gitignore does not hide them; machine 
 
 Magic's .ext and extresist .res.ext (the input of the RC rewrite, drsar.flow.pex.rewrite_res_ext) are not kept
 here: extraction output is never committed. tests/test_flow_parsers.py makes them at test time from comp4, drawn
-by drsar's generator in a temporary folder, with every net labelled and with one internal net's label removed
-(Magic then kills its node).
+by drsar's generator in a temporary folder, with every net labelled and with the texts that name internal nets
+removed (Magic then kills those nets' nodes). The tool reports the sign-off chain reads again (tests/test_flow_chain.py)
+and the layouts with planted faults (tests/test_flow_faults.py, edits in tests/flow_gdsedit.py) are made at test time
+too, from a fresh GDS of comp4 in a temporary folder.
