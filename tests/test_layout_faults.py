@@ -8,7 +8,7 @@ the same way is the control: there every one of these checks passes, term by ter
 |---|---|---|
 | layout_net_short.patch (INP shorted to INN) | drsar lvs | netgen match; pins; port order (INN gone) |
 | layout_net_open.patch (xp's M3-M5 strap left out) | drsar lvs | netgen match (pins, sizes, port order fine) |
-| layout_pair_missized.patch (M1/M2 drawn 1.2 um) | drsar lvs | netgen property errors (topology matches) |
+| layout_pair_missized.patch (M1/M2 drawn 2.0 um, listed 2.5 um) | drsar lvs | netgen property errors (topology matches) |
 | layout_m1_spacing_cut.patch (metal1 0.135 um from the ring) | drsar drc | Magic and KLayout, rule met1.2 / m1.2 only |
 | layout_guard_ring_deleted.patch (ring's right side not drawn) | drsar guardring | no closed ring, no device enclosed |
 """

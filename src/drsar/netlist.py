@@ -7,11 +7,12 @@ import jinja2
 
 from . import cells, spec as specmod
 from .errors import DrsarError
+from .layout.tech import SD_EXT as SD_EXT_NM
 from .paths import TEMPLATES, cell_dir
 
-# Source/drain extension of a one-finger device as the layout draws it (contact 0.17 + 2 x 0.06 enclosure
-# + 0.055 contact-to-gate + 0.005 grid): used only for the junction areas of the schematic netlist.
-SD_EXT = 0.29
+# Source/drain extension of a one-finger device as the layout draws it (drsar.layout.tech, in nm), in um: used
+# only for the junction areas of the schematic netlist.
+SD_EXT = SD_EXT_NM / 1000.0
 
 
 def env() -> jinja2.Environment:

@@ -1,5 +1,6 @@
-"""Cells of the ADC. Each cell's devices are defined once, in its own module, and read by both the
-netlist template (drsar.netlist) and the layout generator (drsar.layout)."""
+"""Cells of the ADC. Each cell's devices are defined once: a comparator cell builds its DEVICES from the one
+StrongARM topology table (cells/strongarm.py) and its own size set, and both the netlist template (drsar.netlist)
+and the layout generator (drsar.layout) read those DEVICES."""
 from __future__ import annotations
 
 from importlib import import_module
