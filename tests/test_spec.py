@@ -23,7 +23,7 @@ BINDING = {"enob": ("min", 10.5, "bit"), "sfdr": ("min", 75.0, "dB"), "odc_time"
 STRETCH = {"enob_stretch": ("min", 11.5, "bit"), "fs_odc_stretch": ("min", 17.5e6, "S/s"),
            "fs_frozen_stretch": ("min", 35e6, "S/s"), "gate_oxide_stretch": ("max", 1.8, "V")}
 COMP4 = {"energy": ("max", 140e-15, "J"), "offset_sigma": ("max", 46.1e-3, "V"), "t_decision": ("max", 1.0e-9, "s"),
-         "t_reset": ("max", 0.3e-9, "s"), "noise": ("max", 2.6e-3, "V")}
+         "t_reset": ("max", 0.3e-9, "s"), "back_to_back_errors": ("max", 0, "decisions"), "noise": ("max", 2.6e-3, "V")}
 # the system model's derived limits (spec [budgets]), each with its derivation there
 BUDGETS = {"timing.sampling": ("max", 20e-9, "s"), "timing.decision": ("max", 1.0e-9, "s"),
            "timing.reset": ("max", 0.3e-9, "s"), "timing.delay": ("max", 0.4e-9, "s"),
