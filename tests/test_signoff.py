@@ -32,10 +32,35 @@ def reports_read_again(monkeypatch):
     monkeypatch.setattr(chain, "verify", lambda spec, cell: {t: [] for t in chain.TERMS})
 
 
+def crosscheck_of(data: dict, view: str, bench_sha: str = "sha-of-the-bench-result") -> dict:
+    """An independent comparison of a view that agrees with its bench result on every figure (as drsar crosscheck
+    writes it, with the sha256 signoff finds for the bench result now); without the bench result, none."""
+    if view not in data:
+        return {"cell": CELL, "view": view, "pass": False, "corners": {}}
+    b = data[view]
+    corners_ = {c: {n: {"bench1": v, "independent": v, "difference": 0.0, "tolerance": 0.0, "verdict": "agree"}
+                    for n, v in e.items() if isinstance(v, (int, float)) and not isinstance(v, bool)}
+                for c, e in b["corners"].items()}
+    return {"cell": CELL, "view": view, "netlist_sha256": b.get("netlist_sha256"), "bench1_sha256": bench_sha,
+            "_bench1_sha256_now": bench_sha, "corners": corners_, "pass": True, "_auto": True}
+
+
+def judge(spec, cell, results, unmet=None):
+    """signoff.judge on a result set whose independent comparison agrees with the bench values as they are now
+    (a test that changes a bench value changes what bench 1 and the independent bench both measured); the tests
+    of the comparison itself call signoff.judge directly."""
+    r = dict(results)
+    if isinstance(r.get("crosscheck"), dict):
+        r["crosscheck"] = {v: crosscheck_of(r, v) if isinstance(x, dict) and x.get("_auto") else x
+                           for v, x in r["crosscheck"].items()}
+    return signoff.judge(spec, cell, r, unmet)
+
+
 @pytest.fixture
 def clean() -> dict:
     data = json.loads((CASES / "signoff_comp4_clean.json").read_text())
     data.pop("_comment")
+    data["crosscheck"] = {v: crosscheck_of(data, v) for v in ("schematic", "extracted")}
     return data
 
 
@@ -70,14 +95,14 @@ def with_min_figure(spec: dict, clean: dict, limit: float = 2.0) -> tuple[dict, 
 
 
 def test_clean_set_passes(spec, clean):
-    rep = signoff.judge(spec, CELL, clean, [])
+    rep = judge(spec, CELL, clean, [])
     assert rep["verdict"] == "pass", {t: r["detail"] for t, r in rep["terms"].items()}
     assert rep["exit"] == 0
     assert set(rep["terms"]) == set(signoff.term_names(spec)) == set(TERMS)
 
 
 def test_judged_limits_are_the_specs(spec, clean):
-    rep = signoff.judge(spec, CELL, clean, [])
+    rep = judge(spec, CELL, clean, [])
     for v in views(spec):
         figs = rep["views_data"][v]["figures"]
         assert set(figs) == set(specmod.cell_limits(spec, CELL))
@@ -95,7 +120,7 @@ def test_max_limit_one_corner_just_past_fails(spec, clean, view, figure):
     for bad in corners(spec):
         r = copy.deepcopy(clean)
         r[view]["corners"][bad][figure] = past(lim["limit"], "max")
-        rep = signoff.judge(spec, CELL, r, [])
+        rep = judge(spec, CELL, r, [])
         rec = rep["views_data"][view]["figures"][figure]
         assert rec["verdict"] == "fail"
         assert [c for c, cr in rec["corners"].items() if cr["verdict"] == "fail"] == [bad]
@@ -107,7 +132,7 @@ def test_max_limit_one_corner_just_past_fails(spec, clean, view, figure):
         # just inside, and exactly at the limit: pass
         for ok in (inside(lim["limit"], "max"), lim["limit"]):
             r[view]["corners"][bad][figure] = ok
-            rep = signoff.judge(spec, CELL, r, [])
+            rep = judge(spec, CELL, r, [])
             assert rep["views_data"][view]["figures"][figure]["verdict"] == "pass"
             assert rep["exit"] == 0
 
@@ -119,7 +144,7 @@ def test_one_wrong_back_to_back_decision_at_one_corner_fails(spec, clean, view):
     for bad in corners(spec):
         r = copy.deepcopy(clean)
         r[view]["corners"][bad]["back_to_back_errors"] = 1
-        rep = signoff.judge(spec, CELL, r, [])
+        rep = judge(spec, CELL, r, [])
         rec = rep["views_data"][view]["figures"]["back_to_back_errors"]
         assert [c for c, cr in rec["corners"].items() if cr["verdict"] == "fail"] == [bad]
         assert rep["unlisted_misses"] == [f"{view} back_to_back_errors"]
@@ -155,7 +180,7 @@ def test_a_figure_that_cannot_be_that_small_fails(spec, clean, view, case):
             r[view]["corners"]["ss"].pop(k)
         else:
             r[view]["corners"]["ss"][k] = v
-    rep = signoff.judge(spec, CELL, r, [])
+    rep = judge(spec, CELL, r, [])
     rec = rep["views_data"][view]["figures"][figure]
     assert [c for c, cr in rec["corners"].items() if cr["verdict"] == "fail"] == ["ss"], case
     assert words in rec["corners"]["ss"]["reason"]
@@ -167,17 +192,17 @@ def test_sigma_just_above_the_floor_with_two_distinct_offsets_passes(spec, clean
     e = r["extracted"]["corners"]["tt"]
     e["offset_sigma"] = math.nextafter(e["offset_sigma_floor"], math.inf)
     e["offset_distinct"] = 2
-    assert signoff.judge(spec, CELL, r, [])["views_data"]["extracted"]["figures"]["offset_sigma"]["verdict"] == "pass"
+    assert judge(spec, CELL, r, [])["views_data"]["extracted"]["figures"]["offset_sigma"]["verdict"] == "pass"
 
 
 @pytest.mark.parametrize("view", ["schematic", "extracted"])
 def test_min_limit_one_corner_just_past_fails(spec, clean, view):
     s, r0 = with_min_figure(spec, clean)
-    assert signoff.judge(s, CELL, r0, [])["verdict"] == "pass"
+    assert judge(s, CELL, r0, [])["verdict"] == "pass"
     for bad in corners(s):
         r = copy.deepcopy(r0)
         r[view]["corners"][bad]["swing_syn"] = past(2.0, "min")
-        rep = signoff.judge(s, CELL, r, [])
+        rep = judge(s, CELL, r, [])
         rec = rep["views_data"][view]["figures"]["swing_syn"]
         assert rec["verdict"] == "fail"
         assert [c for c, cr in rec["corners"].items() if cr["verdict"] == "fail"] == [bad]
@@ -185,7 +210,7 @@ def test_min_limit_one_corner_just_past_fails(spec, clean, view):
         assert rep["exit"] == 1
         for ok in (inside(2.0, "min"), 2.0):
             r[view]["corners"][bad]["swing_syn"] = ok
-            rep = signoff.judge(s, CELL, r, [])
+            rep = judge(s, CELL, r, [])
             assert rep["views_data"][view]["figures"]["swing_syn"]["verdict"] == "pass"
             assert rep["verdict"] == "pass"
 
@@ -208,7 +233,7 @@ def test_worst_corner_in_judge_max(spec, clean, order):
     cs = corners(spec)
     for c, v in zip(cs, order):
         r["schematic"]["corners"][c]["t_decision"] = v
-    rep = signoff.judge(spec, CELL, r, [])
+    rep = judge(spec, CELL, r, [])
     w = rep["views_data"]["schematic"]["figures"]["t_decision"]["worst"]
     assert w["corner"] == cs[order.index(max(order))] and w["value"] == max(order)
     assert w["margin"] == pytest.approx(1.0e-9 - max(order))
@@ -220,7 +245,7 @@ def test_worst_corner_in_judge_min(spec, clean, order):
     cs = corners(s)
     for c, v in zip(cs, order):
         r["extracted"]["corners"][c]["swing_syn"] = v
-    rep = signoff.judge(s, CELL, r, [])
+    rep = judge(s, CELL, r, [])
     w = rep["views_data"]["extracted"]["figures"]["swing_syn"]["worst"]
     assert w["corner"] == cs[order.index(min(order))] and w["value"] == min(order)
 
@@ -251,11 +276,17 @@ def _break(term: str, r: dict, spec: dict) -> None:
         r["guardring"]["pass"] = False
     elif term in ("extraction", "chain"):       # only the tool reports read again can fail these
         r["chain"][term] = [f"planted {term} problem"]
+    elif term == "crosscheck":                  # the independent bench differs on one figure at one corner
+        x = r["crosscheck"]["extracted"]
+        x.pop("_auto")
+        row = x["corners"][c0]["energy"]
+        row.update(independent=row["bench1"] * 2, difference=row["bench1"], verdict="differ")
+        x["pass"] = False
     else:
         raise AssertionError(term)
 
 
-TERMS = ["schematic_figures", "extracted_figures", "magic_drc", "klayout_drc", "lvs", "port_order", "guard_ring",
+TERMS = ["schematic_figures", "extracted_figures", "crosscheck", "magic_drc", "klayout_drc", "lvs", "port_order", "guard_ring",
          "extraction", "chain"]
 LAYOUT = ["magic_drc", "klayout_drc", "lvs", "port_order", "guard_ring", "extraction", "chain"]
 
@@ -264,7 +295,7 @@ LAYOUT = ["magic_drc", "klayout_drc", "lvs", "port_order", "guard_ring", "extrac
 def test_each_term_fails_alone(spec, clean, term):
     r = copy.deepcopy(clean)
     _break(term, r, spec)
-    rep = signoff.judge(spec, CELL, r, [])
+    rep = judge(spec, CELL, r, [])
     failing = [t for t, rec in rep["terms"].items() if rec["verdict"] == "fail"]
     assert failing == [term]
     assert rep["verdict"] == "fail" and rep["exit"] == 1
@@ -276,7 +307,7 @@ def test_a_problem_found_reading_the_reports_again_fails_its_term_alone(spec, cl
     report cut short, a GDS changed after the step, an extracted netlist that does not chain) fails its term."""
     r = copy.deepcopy(clean)
     r["chain"][term] = ["planted: the report changed after the step wrote it"]
-    rep = signoff.judge(spec, CELL, r, [])
+    rep = judge(spec, CELL, r, [])
     assert [t for t, x in rep["terms"].items() if x["verdict"] == "fail"] == [term]
     assert "planted" in rep["terms"][term]["detail"] and rep["exit"] == 1
 
@@ -288,7 +319,7 @@ def test_reports_not_read_again_fail_every_layout_term(spec, clean, answer):
         del r["chain"]
     else:
         r["chain"] = answer
-    rep = signoff.judge(spec, CELL, r, [])
+    rep = judge(spec, CELL, r, [])
     assert {t for t, x in rep["terms"].items() if x["verdict"] == "fail"} == set(LAYOUT)
 
 
@@ -298,7 +329,7 @@ def test_layout_terms_fail_even_with_every_figure_listed(spec, clean, term):
                   for n in specmod.cell_limits(spec, CELL)]
     r = copy.deepcopy(clean)
     _break(term, r, spec)
-    rep = signoff.judge(spec, CELL, r, everything)
+    rep = judge(spec, CELL, r, everything)
     assert rep["exit"] == 1 and rep["layout_failures"] == [term]
 
 
@@ -307,18 +338,18 @@ def test_listed_miss_does_not_fail_exit_but_stays_a_fail(spec, clean, view):
     r = copy.deepcopy(clean)
     r[view]["corners"]["ss"]["t_decision"] = 1.2e-9
     entry = {"id": "t", "kind": "figure", "ref": f"cells.{CELL}.limits.t_decision", "views": [view]}
-    rep = signoff.judge(spec, CELL, r, [entry])
+    rep = judge(spec, CELL, r, [entry])
     assert rep["terms"][f"{view}_figures"]["verdict"] == "fail"
     assert rep["verdict"] == "fail" and rep["exit"] == 0
     other = [v for v in views(spec) if v != view][0]
-    rep = signoff.judge(spec, CELL, r, [dict(entry, views=[other])])
+    rep = judge(spec, CELL, r, [dict(entry, views=[other])])
     assert rep["exit"] == 1
 
 
 def test_drc_pass_flag_true_with_errors_fails(spec, clean):
     r = copy.deepcopy(clean)
     r["drc"]["klayout"]["errors"] = 4   # pass flag left true: the count decides
-    rep = signoff.judge(spec, CELL, r, [])
+    rep = judge(spec, CELL, r, [])
     assert rep["terms"]["klayout_drc"]["verdict"] == "fail"
 
 
@@ -326,14 +357,14 @@ def test_port_order_with_ok_flag_true_but_swapped_fails(spec, clean):
     r = copy.deepcopy(clean)
     ext = r["lvs"]["port_order"]["extracted"]
     ext[0], ext[1] = ext[1], ext[0]
-    rep = signoff.judge(spec, CELL, r, [])
+    rep = judge(spec, CELL, r, [])
     assert rep["terms"]["port_order"]["verdict"] == "fail"
 
 
 def test_sense_not_ok_fails_the_transient_figures_of_that_corner(spec, clean):
     r = copy.deepcopy(clean)
     r["schematic"]["corners"]["ff"]["sense_ok"] = False
-    rep = signoff.judge(spec, CELL, r, [])
+    rep = judge(spec, CELL, r, [])
     assert rep["terms"]["schematic_figures"]["verdict"] == "fail"
     figs = rep["views_data"]["schematic"]["figures"]
     for name in ("energy", "t_decision", "t_reset"):
@@ -348,7 +379,7 @@ def test_sense_not_ok_fails_the_transient_figures_of_that_corner(spec, clean):
 def test_short_monte_carlo_fails_offset(spec, clean):
     r = copy.deepcopy(clean)
     r["extracted"]["corners"]["tt"]["mc_n"] = spec["cells"][CELL]["mc"]["ci_samples"] - 1
-    rep = signoff.judge(spec, CELL, r, [])
+    rep = judge(spec, CELL, r, [])
     rec = rep["views_data"]["extracted"]["figures"]["offset_sigma"]
     assert rec["verdict"] == "fail" and "Monte Carlo" in rec["corners"]["tt"]["reason"]
 
@@ -386,7 +417,7 @@ def test_garbled_input_fails(spec, clean, key, path, value, words):
         del d[path[-1]]
     else:
         d[path[-1]] = value
-    rep = signoff.judge(spec, CELL, r, [])
+    rep = judge(spec, CELL, r, [])
     assert rep["verdict"] == "fail" and rep["exit"] == 1
     details = " ".join(t["detail"] for t in rep["terms"].values())
     assert words in details
@@ -397,11 +428,11 @@ def test_missing_input_fails_its_terms(spec, clean, key):
     r = copy.deepcopy(clean)
     del r[key]
     r["errors"] = {key: f"{key} file is missing"}
-    rep = signoff.judge(spec, CELL, r, [])
+    rep = judge(spec, CELL, r, [])
     assert rep["verdict"] == "fail" and rep["exit"] == 1
     failing = {t for t, rec in rep["terms"].items() if rec["verdict"] == "fail"}
     expect = {"drc": {"magic_drc", "klayout_drc"}, "lvs": {"lvs", "port_order"}, "guardring": {"guard_ring"},
-              "schematic": {"schematic_figures"}, "extracted": {"extracted_figures"}}[key]
+              "schematic": {"schematic_figures", "crosscheck"}, "extracted": {"extracted_figures", "crosscheck"}}[key]
     assert failing == expect
     for t in expect:
         assert "missing" in rep["terms"][t]["detail"]
@@ -423,6 +454,11 @@ def _write_build(root: Path, clean: dict, spec: dict | None = None) -> None:
             data["netlist_sha256"] = hashlib.sha256(net.read_bytes()).hexdigest()
             data["inputs_sha256"] = benchrun.inputs_hash(spec, CELL, key, net)
         p.write_text(json.dumps(data))
+        if key in spec["signoff"]["views"]:
+            x = crosscheck_of({key: data}, key, hashlib.sha256(p.read_bytes()).hexdigest())
+            x.pop("_bench1_sha256_now")
+            x.pop("_auto")
+            signoff.crosscheck_path(CELL, key).write_text(json.dumps(x))
 
 
 def test_main_writes_report_and_datasheet(spec, clean, tmp_path, monkeypatch):
@@ -455,8 +491,9 @@ def test_main_writes_report_and_datasheet(spec, clean, tmp_path, monkeypatch):
     assert str(tmp_path) not in md   # no machine path in the committed datasheet
 
 
+# a bench result missing or damaged also leaves the independent comparison without the result it was made against
 TERMS_OF_INPUT = {"drc": {"magic_drc", "klayout_drc"}, "lvs": {"lvs", "port_order"}, "guardring": {"guard_ring"},
-                  "schematic": {"schematic_figures"}, "extracted": {"extracted_figures"}}
+                  "schematic": {"schematic_figures", "crosscheck"}, "extracted": {"extracted_figures", "crosscheck"}}
 
 
 @pytest.mark.parametrize("key", sorted(signoff.INPUTS))
@@ -503,7 +540,7 @@ def test_main_figure_miss_exit_1(spec, clean, tmp_path, monkeypatch):
 
 def test_unknown_cell_is_an_error(spec, clean):
     with pytest.raises(DrsarError, match="unknown cell"):
-        signoff.judge(spec, "comp9", clean, [])
+        judge(spec, "comp9", clean, [])
 
 
 def test_cli_exit_codes(spec, clean, tmp_path, monkeypatch, capsys):
@@ -594,7 +631,8 @@ def test_stale_bench_result_is_not_judged(spec, tmp_path, monkeypatch, view, cas
     """A bench result is judged only when it names its netlist with the sha256 that file has now and records the
     hash of every input it was made from as drsar bench would make it now: otherwise its view fails, alone."""
     failing, why = _stale_view(spec, tmp_path, monkeypatch, view, **STALE_CASES[case])
-    assert failing == {f"{view}_figures"}, (case, failing)
+    # the independent comparison was made against the result as it was: it fails with it where the file changed
+    assert f"{view}_figures" in failing and failing <= {f"{view}_figures", "crosscheck"}, (case, failing)
     assert "stale" in why or "gone" in why, why
 
 
@@ -603,3 +641,68 @@ def test_fresh_bench_result_is_judged(spec, clean, tmp_path, monkeypatch):
     _write_build(tmp_path / "build", clean, spec)
     assert signoff.main(spec, CELL, docs=tmp_path / "docs", unmet=[]) == 0
     assert "its sha256 matches the file now" in (tmp_path / "docs" / f"{CELL}.md").read_text()
+
+
+# ------------------------------------------------------------------------------- the independent comparison term
+def _xc(clean: dict, view: str = "extracted") -> dict:
+    x = clean["crosscheck"][view]
+    x.pop("_auto", None)
+    return x
+
+
+XC_DAMAGE = {
+    "a row past its tolerance, said to agree": (
+        lambda x: x["corners"]["ss"]["t_reset"].update(independent=x["corners"]["ss"]["t_reset"]["bench1"] * 1.01,
+                                                       tolerance=x["corners"]["ss"]["t_reset"]["bench1"] * 0.0099),
+        "tolerance"),
+    "a row said to differ": (lambda x: x["corners"]["tt"]["energy"].update(verdict="differ"), "independent"),
+    "a judged figure not compared": (lambda x: x["corners"]["ff"].pop("offset_sigma"), "does not cover"),
+    "a corner not compared": (lambda x: x["corners"].pop("ss"), "does not cover"),
+    "pass not true": (lambda x: x.update(**{"pass": None}), "pass is None"),
+    "made against another bench result": (lambda x: x.update(bench1_sha256="0" * 64), "another bench result"),
+    "simulated another netlist": (lambda x: x.update(netlist_sha256="0" * 64), "another netlist"),
+    "another bench-1 value than the judged": (
+        lambda x: x["corners"]["tt"]["t_decision"].update(bench1=x["corners"]["tt"]["t_decision"]["bench1"] * 0.5,
+                                                          independent=x["corners"]["tt"]["t_decision"]["bench1"] * 0.5),
+        "not the judged"),
+    "another view's comparison": (lambda x: x.update(view="schematic"), "is of"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(XC_DAMAGE))
+def test_an_independent_comparison_that_does_not_hold_fails_alone(spec, clean, case):
+    damage, words = XC_DAMAGE[case]
+    damage(_xc(clean))
+    rep = signoff.judge(spec, CELL, clean, [])
+    assert [t for t, x in rep["terms"].items() if x["verdict"] == "fail"] == ["crosscheck"], case
+    assert words in rep["terms"]["crosscheck"]["detail"], rep["terms"]["crosscheck"]["detail"]
+    assert rep["exit"] == 1 and "crosscheck" in rep["layout_failures"]
+
+
+def test_a_row_just_inside_its_tolerance_passes_just_past_fails(spec, clean):
+    x = _xc(clean)
+    row = x["corners"]["ff"]["energy"]
+    tol = row["bench1"] * 1e-3
+    row.update(tolerance=tol, independent=row["bench1"] + tol * (1 - 1e-9))
+    assert signoff.judge(spec, CELL, clean, [])["terms"]["crosscheck"]["verdict"] == "pass"
+    row.update(independent=row["bench1"] + tol * (1 + 1e-9))
+    assert signoff.judge(spec, CELL, clean, [])["terms"]["crosscheck"]["verdict"] == "fail"
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+def test_a_missing_independent_comparison_fails_even_with_every_figure_listed(spec, clean, view):
+    clean["crosscheck"][view] = "build/comp4/bench/crosscheck_x.json is missing"
+    everything = [{"id": f"x{n}", "kind": "figure", "ref": f"cells.{CELL}.limits.{n}"}
+                  for n in specmod.cell_limits(spec, CELL)]
+    rep = signoff.judge(spec, CELL, clean, everything)
+    assert rep["terms"]["crosscheck"]["verdict"] == "fail" and rep["exit"] == 1
+    assert "is missing" in rep["terms"]["crosscheck"]["detail"]
+
+
+def test_every_judged_figure_is_compared_at_every_corner_and_view(spec, clean):
+    rep = signoff.judge(spec, CELL, clean, [])
+    for view in views(spec):
+        measured = {n for n in specmod.cell_limits(spec, CELL) if n in clean[view]["corners"]["tt"]}
+        assert set(rep["crosscheck"][view]) == measured
+        for n in measured:
+            assert set(rep["crosscheck"][view][n]) == set(corners(spec))

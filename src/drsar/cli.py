@@ -40,7 +40,7 @@ def parser() -> argparse.ArgumentParser:
     for name, text in (("drc", "Magic drc(full) and the kit's KLayout deck"),
                        ("lvs", "Magic extraction and netgen LVS, plus the port-order check"),
                        ("pex", "Magic parasitic extraction (coupling C; RC as a report)"),
-                       ("guardring", "the layout check that finds a closed tap ring around the cell's devices")):
+                       ("guardring", "the layout check: one closed p-tap ring around every device diffusion, contacted on every side, on VSS")):
         p = sub.add_parser(name, help=text)
         _cell_arg(p)
 
@@ -50,6 +50,11 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--mc", type=int, default=0, metavar="N", help="mismatch Monte Carlo samples (0: none)")
     p.add_argument("--seed", type=int, default=None, help="Monte Carlo seed (default: the specification's)")
     p.add_argument("--extracted", action="store_true", help="simulate the extracted netlist instead of the schematic")
+    p.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice processes (default: cores)")
+
+    p = sub.add_parser("crosscheck", help="the independent bench of every judged figure against bench 1's result")
+    _cell_arg(p)
+    p.add_argument("--extracted", action="store_true", help="the extracted view instead of the schematic")
     p.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice processes (default: cores)")
 
     p = sub.add_parser("signoff", help="judge every figure of a cell against the specification")
@@ -143,6 +148,9 @@ def dispatch(args: argparse.Namespace) -> int:
         from .bench import run
         return run.main(spec, args.cell, corners=args.corner, mc=args.mc, seed=args.seed,
                         extracted=args.extracted, jobs=args.jobs)
+    if args.cmd == "crosscheck":
+        from .bench import crosscheck
+        return crosscheck.main(spec, args.cell, extracted=args.extracted, jobs=args.jobs)
     if args.cmd == "signoff":
         from . import signoff
         return signoff.main(spec, args.cell)

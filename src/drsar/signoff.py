@@ -31,6 +31,8 @@ COMMAND = "drsar signoff {cell}"
 # terms never on the unmet list: a failure fails sign-off (DRC, LVS, ports, ring, the extraction and the chain of
 # reports that ties the figures to the layout)
 LAYOUT_TERMS = ("magic_drc", "klayout_drc", "lvs", "port_order", "guard_ring", "extraction", "chain")
+# a disagreement with the independent bench means a figure cannot be trusted: never on the unmet list either
+NEVER_LISTED = ("crosscheck",) + LAYOUT_TERMS
 TERM_TITLES = {
     "schematic_figures": "schematic figures",
     "extracted_figures": "extracted figures",
@@ -41,6 +43,7 @@ TERM_TITLES = {
     "guard_ring": "guard ring",
     "extraction": "extraction",
     "chain": "report chain",
+    "crosscheck": "independent comparison",
 }
 # where each input lives under build/<cell>/ (the file contracts of the flow and the benches)
 INPUTS = {
@@ -55,7 +58,12 @@ REFERENCE_FIGURES = {"energy_J": "energy", "offset_V": "offset_sigma", "noise_V"
 
 
 def term_names(spec: dict) -> list[str]:
-    return [f"{v}_figures" for v in spec["signoff"]["views"]] + list(LAYOUT_TERMS)
+    return [f"{v}_figures" for v in spec["signoff"]["views"]] + ["crosscheck"] + list(LAYOUT_TERMS)
+
+
+def crosscheck_path(cell: str, view: str) -> Path:
+    """drsar crosscheck's result of a view (drsar.bench.crosscheck)."""
+    return build_dir() / cell / "bench" / f"crosscheck_{view}.json"
 
 
 # ------------------------------------------------------------------------------------------------ reading
@@ -90,6 +98,21 @@ def load_results(spec: dict, cell: str) -> dict:
                 results["errors"][key] = f"{rel(p)}: {stale}"
                 continue
         results[key] = data
+    results["crosscheck"] = {}
+    for view in spec["signoff"]["views"]:
+        p = crosscheck_path(cell, view)
+        results["paths"][f"crosscheck_{view}"] = rel(p)
+        try:
+            data = json.loads(p.read_text())
+            if not isinstance(data, dict):
+                raise ValueError("not a JSON object")
+        except (OSError, UnicodeDecodeError, ValueError) as exc:
+            results["crosscheck"][view] = f"{rel(p)} is missing or not a JSON object ({exc.__class__.__name__}): " \
+                                          f"run `drsar crosscheck {cell}" + (" --extracted`" if view == "extracted" else "`")
+            continue
+        bench = input_path(cell, view)
+        data["_bench1_sha256_now"] = sha256_file(bench) if bench.is_file() else None
+        results["crosscheck"][view] = data
     from .flow import chain as chainmod
     results["chain"] = chainmod.verify(spec, cell)
     return results
@@ -305,8 +328,16 @@ def _judge_view(spec: dict, cell: str, view: str, data: dict | None, error: str 
         for c in corners:
             cd = data["corners"].get(c)
             if isinstance(cd, dict) and "mc_n" in cd:
-                mc[c] = {k: cd.get(k) for k in ("mc_n", "mc_seed", "offset_mean", "offset_sigma", "offset_sigma_ci95")}
+                mc[c] = {k: cd.get(k) for k in ("mc_n", "mc_seed", "offset_mean", "offset_sigma", "offset_sigma_ci95",
+                                                "offset_sigma_floor", "offset_distinct")}
     header["mc"] = mc
+    # the reset's last part at each corner (for the datasheet; t_reset is judged above)
+    header["reset_last"] = {}
+    if data is not None and isinstance(data.get("corners"), dict):
+        for c in corners:
+            det = (data["corners"].get(c) or {}).get("detail") or {}
+            if isinstance(det, dict) and isinstance(det.get("t_reset_last"), str):
+                header["reset_last"][c] = det["t_reset_last"]
     term = {"verdict": "fail" if problems else "pass", "detail": "; ".join(dict.fromkeys(problems)) or "all pass"}
     return {"figures": figures, **header}, term
 
@@ -405,6 +436,73 @@ def _judge_guardring(cell: str, data: dict | None, error: str | None) -> dict:
         return {"verdict": "fail", "detail": str(exc)}
 
 
+def _crosscheck_view(spec: dict, cell: str, view: str, data: Any, bench1: dict | None) -> tuple[list[str], dict]:
+    """Problems of one view's independent comparison, and its rows per figure and corner for the datasheet.
+
+    The comparison must be of the bench result judged here (its sha256 now, its netlist), cover every judged figure
+    the bench result holds at every sign-off corner, and each row must agree: |independent - bench 1| within the
+    row's tolerance, recomputed here, with bench 1's value the one judged."""
+    if bench1 is None:
+        return [f"the {view} bench result is missing or stale: the independent comparison has no judged result to "
+                f"be compared with"], {}
+    if not isinstance(data, dict):
+        return [str(data or f"no independent comparison of the {view} view")], {}
+    why: list[str] = []
+    if data.get("cell") != cell or data.get("view") != view:
+        why.append(f"crosscheck_{view}.json is of {data.get('cell')!r} {data.get('view')!r}")
+    if data.get("pass") is not True:
+        why.append(f"crosscheck_{view}.json: pass is {data.get('pass')!r}")
+    if not data.get("bench1_sha256") or data.get("bench1_sha256") != data.get("_bench1_sha256_now"):
+        why.append(f"the {view} comparison was made against another bench result than the one judged here (its "
+                   f"sha256 differs): rerun drsar crosscheck")
+    if data.get("netlist_sha256") != bench1.get("netlist_sha256"):
+        why.append(f"the {view} comparison simulated another netlist than the bench result judged here")
+    rows: dict[str, dict] = {}
+    names = list(specmod.cell_limits(spec, cell))
+    for c in spec["signoff"]["corners"]:
+        b1c = ((bench1 or {}).get("corners") or {}).get(c) or {}
+        xc = (data.get("corners") or {}).get(c)
+        for name in names:
+            if not isinstance(b1c.get(name), (int, float)) or isinstance(b1c.get(name), bool):
+                continue            # not measured by bench 1 (the figures' term says so): nothing to compare
+            r = xc.get(name) if isinstance(xc, dict) else None
+            rows.setdefault(name, {})[c] = r
+            try:
+                a = _number(_get(r, "bench1", where=f"{view} {c} {name}"), f"{view} {c} {name}.bench1")
+                b = _number(_get(r, "independent", where=f"{view} {c} {name}"), f"{view} {c} {name}.independent")
+                tol = _number(_get(r, "tolerance", where=f"{view} {c} {name}"), f"{view} {c} {name}.tolerance")
+            except Bad as exc:
+                why.append(f"{exc} (the independent comparison does not cover it)")
+                continue
+            if a != b1c[name]:
+                why.append(f"{view} {c} {name}: the comparison's bench-1 value {a!r} is not the judged {b1c[name]!r}")
+            elif not (abs(b - a) <= tol) or r.get("verdict") != "agree":
+                why.append(f"{view} {c} {name}: bench 1 {show(a, _unit(spec, cell, name))}, independent "
+                           f"{show(b, _unit(spec, cell, name))}, tolerance {show(tol, _unit(spec, cell, name))}")
+    return why, rows
+
+
+def _unit(spec: dict, cell: str, name: str) -> str:
+    return specmod.cell_limits(spec, cell)[name]["unit"]
+
+
+def _judge_crosscheck(spec: dict, cell: str, results: dict) -> tuple[dict, dict]:
+    """The independent comparison as a sign-off term: every view of [signoff].views (drsar crosscheck)."""
+    xs = results.get("crosscheck") if isinstance(results.get("crosscheck"), dict) else {}
+    why: list[str] = []
+    tables: dict[str, dict] = {}
+    for view in spec["signoff"]["views"]:
+        w, rows = _crosscheck_view(spec, cell, view, xs.get(view), results.get(view))
+        why += w
+        tables[view] = rows
+    n = sum(len(cs) for rows in tables.values() for cs in rows.values())
+    if why:
+        more = f" (+{len(why) - 3} more)" if len(why) > 3 else ""
+        return {"verdict": "fail", "detail": "; ".join(why[:3]) + more}, tables
+    return {"verdict": "pass", "detail": f"{n} judged figures (figure x corner x view) agree with the independent "
+                                         f"bench within their tolerances"}, tables
+
+
 CHAIN_PASS = {"extraction": "the extracted netlist matches the reference in netgen, holds a plausible parasitic "
                             "capacitance on every routed net, every nfet body on VSS",
               "chain": "GDS -> DRC, LVS, ring, extraction -> extracted netlist -> extracted bench: every sha256 "
@@ -458,6 +556,7 @@ def judge(spec: dict, cell: str, results: dict, unmet: list[dict] | None = None)
     report["terms"]["port_order"] = port
     report["terms"]["guard_ring"] = _judge_guardring(cell, results.get("guardring"), errors.get("guardring"))
     _judge_chain(report["terms"], results.get("chain"))
+    report["terms"]["crosscheck"], report["crosscheck"] = _judge_crosscheck(spec, cell, results)
     unmet = unmet or []
     unlisted = []
     for view, vd in report["views_data"].items():
@@ -466,7 +565,7 @@ def judge(spec: dict, cell: str, results: dict, unmet: list[dict] | None = None)
             if rec["verdict"] == "fail" and not rec["unmet_listed"]:
                 unlisted.append(f"{view} {name}")
     report["unlisted_misses"] = unlisted
-    report["layout_failures"] = [t for t in LAYOUT_TERMS if report["terms"][t]["verdict"] == "fail"]
+    report["layout_failures"] = [t for t in NEVER_LISTED if report["terms"][t]["verdict"] == "fail"]
     report["input_errors"] = dict(errors)
     report["verdict"] = "pass" if all(t["verdict"] == "pass" for t in report["terms"].values()) else "fail"
     report["exit"] = 1 if (report["layout_failures"] or unlisted) else 0
@@ -587,19 +686,27 @@ def datasheet(spec: dict, report: dict, area: tuple[float, str] | None, unmet: l
         if mc:
             L.append(f"Monte Carlo ({view}, mismatch models): offset before trim")
             L.append("")
-            L.append("| corner | n | seed | mean | sigma | 95 % CI of sigma |")
-            L.append("|---|---|---|---|---|---|")
+            L.append("| corner | n | seed | mean | sigma | 95 % CI of sigma | distinct offsets | sigma with no mismatch "
+                     "(at most) |")
+            L.append("|---|---|---|---|---|---|---|---|")
             for c, m in mc.items():
                 ci = m.get("offset_sigma_ci95")
                 citxt = (f"{show(ci[0], 'V')} .. {show(ci[1], 'V')}" if isinstance(ci, list) and len(ci) == 2
                          and all(isinstance(x, (int, float)) for x in ci) else "not given")
                 num = lambda x: x if isinstance(x, (int, float)) and not isinstance(x, bool) else None  # noqa: E731
                 L.append(f"| {c} | {m.get('mc_n')} | {m.get('mc_seed')} | {show(num(m.get('offset_mean')), 'V')} "
-                         f"| {show(num(m.get('offset_sigma')), 'V')} | {citxt} |")
+                         f"| {show(num(m.get('offset_sigma')), 'V')} | {citxt} | {m.get('offset_distinct')} "
+                         f"| {show(num(m.get('offset_sigma_floor')), 'V')} |")
             L.append("")
         else:
             L.append(f"Monte Carlo ({view}): not run (no Monte Carlo figures in its results).")
             L.append("")
+        if vd.get("reset_last"):
+            L.append("t_reset is the last of READY's fall, the outputs' fall and the regeneration nodes' return "
+                     f"([cells.{cell}.reset]); the last part at each corner: "
+                     + ", ".join(f"{c} {part}" for c, part in vd["reset_last"].items()) + ".")
+            L.append("")
+        L += _crosscheck_table(report, view, corners)
     ref = spec.get("comparators", {}).get(cell, {})
     if ref.get("reference"):
         L.append("## Reference rows")
@@ -652,6 +759,37 @@ def datasheet(spec: dict, report: dict, area: tuple[float, str] | None, unmet: l
                                     for k, p in report.get("inputs", {}).items()) + ".")
     L.append("")
     return "\n".join(L)
+
+
+def _crosscheck_table(report: dict, view: str, corners: list[str]) -> list[str]:
+    """The independent comparison of a view: bench 1 / independent per figure and corner (drsar crosscheck)."""
+    rows = (report.get("crosscheck") or {}).get(view) or {}
+    term = report["terms"].get("crosscheck", {})
+    L = [f"Independent comparison ({view}; `drsar crosscheck {report['cell']}"
+         + (" --extracted" if view == "extracted" else "") + "`, a second bench that shares no measurement code with "
+         "the first: see drsar.bench.crosscheck for what they share and how each tolerance is derived): "
+         f"{term.get('verdict', 'fail').upper()}."]
+    L.append("")
+    if not rows:
+        L += ["No comparison rows (see the verdict above).", ""]
+        return L
+    L.append("| figure | " + " | ".join(f"{c}: bench 1 / independent (tolerance)" for c in corners) + " |")
+    L.append("|---|" + "---|" * len(corners))
+    units = {n: r["unit"] for n, r in report["views_data"][view]["figures"].items()}
+    for name, per in rows.items():
+        cells_ = []
+        for c in corners:
+            r = per.get(c)
+            if not isinstance(r, dict):
+                cells_.append("not compared")
+                continue
+            num = lambda x: x if isinstance(x, (int, float)) and not isinstance(x, bool) else None  # noqa: E731
+            u = units.get(name, "")
+            cells_.append(f"{show(num(r.get('bench1')), u)} / {show(num(r.get('independent')), u)} "
+                          f"({show(num(r.get('tolerance')), u)}) {str(r.get('verdict', '')).upper()}")
+        L.append(f"| {name} | " + " | ".join(cells_) + " |")
+    L.append("")
+    return L
 
 
 def main(spec: dict, cell: str, docs: Path | None = None, unmet: list[dict] | None = None) -> int:
