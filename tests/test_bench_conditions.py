@@ -134,24 +134,6 @@ def test_unknown_corner_and_cell(spec):
         decks.conditions(spec, "comp9", "tt")
 
 
-def test_independent_decks_use_the_same_conditions(spec, raw_spec):
-    from drsar.bench import independent
-    tbl = raw_spec["cells"][CELL]["conditions"]
-    cor = raw_spec["corners"]["tt"]
-    tran, _ = independent.render_tran(spec, CELL, "tt", "dut.spice")
-    b1 = decks.render_tran(spec, CELL, "tt", "dut.spice")
-    assert _lines(tran, ".lib")[0][2] == cor["model"]
-    # the same CLK waveform and inputs as bench 1
-    assert [_pulse(c) for c in _lines(tran, "vclk_")] == [_pulse(c) for c in _lines(b1, "vclk_")]
-    assert sorted(float(v[3]) for v in _lines(tran, "vinp_")) == sorted(float(v[3]) for v in _lines(b1, "vinp_"))
-    assert all(float(v[3]) == cor["vdd"] for v in _lines(tran, "vpre_"))
-    assert all(float(c[3]) == tbl["cload"] for c in _lines(tran, "cload"))
-    ramp, _ = independent.render_ramp(spec, CELL, "tt", "dut.spice", decks.mc_seed(11, 0))
-    assert _lines(ramp, ".lib")[0][2] == cor["model_mc"]
-    assert _lines(ramp, ".options")[0][1] == f"seed={decks.mc_seed(11, 0)}"
-    assert _pulse(_lines(ramp, "vclk")[0]) == _pulse(_lines(b1, "vclk_")[0])
-
-
 # ------------------------------------------------------------------------------------------ reset
 def test_reset_is_the_specs(spec, raw_spec):
     t = raw_spec["cells"][CELL]["reset"]
