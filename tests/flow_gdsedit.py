@@ -14,9 +14,9 @@ from drsar.flow import guardring as G
 
 GRID = 0.005
 TIMESTAMP = datetime.datetime(2000, 1, 1)
-NWELL = (64, 20)
-POLY = (66, 20)
-FEOL_NEIGHBOURS = (G.DIFF, G.TAP, POLY, G.LICON, (95, 20))   # diff, tap, poly, licon, npc
+from drsar.layout.tech import NPC, NWELL, POLY  # noqa: E402
+
+FEOL_NEIGHBOURS = (G.DIFF, G.TAP, POLY, G.LICON, NPC)
 
 
 def snap(v: float) -> float:

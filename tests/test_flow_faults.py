@@ -24,24 +24,9 @@ from pathlib import Path
 import pytest
 
 import flow_gdsedit as E
-from drsar import spec as specmod
 from drsar.flow import guardring, lvs, pex
 
 CELL = "comp4"
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return specmod.load()
-
-
-@pytest.fixture(scope="module")
-def design(tmp_path_factory):
-    """comp4's GDS and reference netlist, written by the product's own generators into a temp folder."""
-    from drsar import netlist
-    from drsar.layout import build
-    d = tmp_path_factory.mktemp("design")
-    return Path(build.write_gds(CELL, d / f"{CELL}.gds")), netlist.write_cell(CELL, d)
 
 
 def parallel(jobs: dict) -> dict:

@@ -19,29 +19,14 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from drsar import cells, spec as specmod
+from drsar import cells
 from drsar.errors import DrsarError
 from drsar.flow import drc, guardring, lvs, pex
+from drsar.layout import tech as T
 from drsar.tools import sha256_file
 
 CELL = "comp4"
 MARGIN = 1e-4   # "just past" / "just inside": 0.01 % of the value beyond / before the tolerance edge
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return specmod.load()
-
-
-@pytest.fixture(scope="module")
-def design(tmp_path_factory):
-    """comp4's GDS and reference netlist, written by the product's own generators into a temp folder."""
-    from drsar import netlist
-    from drsar.layout import build
-    d = tmp_path_factory.mktemp("design")
-    gds = Path(build.write_gds(CELL, d / f"{CELL}.gds"))
-    ref = netlist.write_cell(CELL, d)
-    return gds, ref
 
 
 def edge(spec, side: str = "larger") -> float:
@@ -243,7 +228,7 @@ def with_ring_cut(gds: Path, out: Path) -> Path:
     hx1 = max(h.bounding_box()[1][0] for h in holes)
     ym = (y0 + y1) / 2
     cut = gdstk.rectangle((hx1 - 0.001, ym - 0.3), (x1 + 0.1, ym + 0.3))
-    taps = [p for p in top.polygons if (p.layer, p.datatype) == (65, 44)]
+    taps = [p for p in top.polygons if (p.layer, p.datatype) == T.TAP]
     for p in taps:
         top.remove(p)
     top.add(*gdstk.boolean(taps, cut, "not", layer=65, datatype=44))

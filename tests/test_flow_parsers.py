@@ -13,6 +13,7 @@ import pytest
 from drsar.errors import DrsarError
 from drsar import netlist
 from drsar.flow import drc, guardring, lvs, magic, pex
+from drsar.layout import tech as T
 
 CASES = Path(__file__).parent / "cases"
 
@@ -517,7 +518,7 @@ def _ring(x0, y0, x1, y1, w=0.4, gap=0.5, met1=False, skip=()) -> list[gdstk.Pol
                "top": [(x, y1 - w / 2) for x in _cuts(x0 + w, x1 - w, gap)],
                "left": [(x0 + w / 2, y) for y in _cuts(y0 + w, y1 - w, gap)],
                "right": [(x1 - w / 2, y) for y in _cuts(y0 + w, y1 - w, gap)]}
-    layers = [(66, 44)] + ([(67, 44)] if met1 else [])
+    layers = [T.LICON] + ([T.MCON] if met1 else [])
     if met1:
         out += gdstk.boolean(band, [], "or", layer=68, datatype=20)
     for side, pts in centres.items():
@@ -542,7 +543,7 @@ def _ring_lib(path: Path, cut: bool = False, outside: bool = False, order: int =
         for x0, y0 in ((-1, -1), (-2, -2)):
             c.add(gdstk.Label(text, (x0 + 0.2 + i * 0.4, y0 + 0.2), layer=67, texttype=5))
     if cut:   # one side of the big ring cut through
-        taps = [p for p in c.polygons if (p.layer, p.datatype) == (65, 44)]
+        taps = [p for p in c.polygons if (p.layer, p.datatype) == T.TAP]
         for p in taps:
             c.remove(p)
         c.add(*gdstk.boolean(taps, gdstk.rectangle((5.0, 0.2), (6.5, 0.6)), "not", layer=65, datatype=44))
@@ -617,7 +618,7 @@ def test_guardring_tap_without_psdm_is_no_ring(tmp_path):
     p = _ring_lib(tmp_path / "r.gds")
     lib = gdstk.read_gds(str(p))
     c = lib.cells[0]
-    for q in [q for q in c.polygons if (q.layer, q.datatype) == (94, 20)]:
+    for q in [q for q in c.polygons if (q.layer, q.datatype) == T.PSDM]:
         c.remove(q)
     lib.write_gds(str(p))
     res = guardring.check(p, "top")

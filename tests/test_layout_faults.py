@@ -1,4 +1,4 @@
-"""Planted layout faults (issue "Gates that must fail", layout patches): each fault is a patch from tests/cases/
+"""Planted layout faults (drsar requirements, patches that must fail): each fault is a patch from tests/cases/
 applied to a COPY of the tree (tests/treecopy.py), never a switch in the product. The copy's own `drsar gds comp4`
 draws the faulty layout, then the one check that must catch it runs in the copy; it must exit 1 (a fail, not a
 can't-run, which exits 2) and its JSON in the copy's build folder must name the term that failed. A clean copy run

@@ -105,17 +105,23 @@ def budget_limits(spec: dict) -> list[tuple[str, dict]]:
     return out
 
 
+def entry(spec: dict, ref: str, where: str) -> Any:
+    """The entry a dotted name ("budgets.timing.reset") points to; DrsarError naming `where` when it is not there."""
+    cur: Any = spec
+    for part in ref.split("."):
+        if not isinstance(cur, dict) or part not in cur:
+            raise DrsarError(f"spec: {where} names {ref}, which is not in the specification")
+        cur = cur[part]
+    return cur
+
+
 def _resolve_limit_from(spec: dict, lim: dict, where: str) -> None:
     """A cell limit that names its number's place (limit_from = "budgets....") gets the number from there: a
     limit is typed once. Typing it too, or a sense or unit that differs from the source's, is an error."""
     ref = _need(lim, "limit_from", where, str)
     if "limit" in lim:
         raise DrsarError(f"spec: {where} has both limit and limit_from (a limit is typed once)")
-    cur: Any = spec
-    for part in ref.split("."):
-        if not isinstance(cur, dict) or part not in cur:
-            raise DrsarError(f"spec: {where}.limit_from names {ref}, which is not in the specification")
-        cur = cur[part]
+    cur = entry(spec, ref, f"{where}.limit_from")
     if not isinstance(cur, dict) or "limit" not in cur:
         raise DrsarError(f"spec: {where}.limit_from names {ref}, which has no limit")
     for key in ("sense", "unit"):

@@ -36,12 +36,10 @@ def default_path() -> Path:
 
 def resolve(spec: dict, ref: str) -> Any:
     """The spec entry a dotted ref names, or DrsarError."""
-    cur: Any = spec
-    for part in ref.split("."):
-        if not isinstance(cur, dict) or part not in cur:
-            raise DrsarError(f"unmet list: ref '{ref}' is not in the specification")
-        cur = cur[part]
-    return cur
+    try:
+        return specmod.entry(spec, ref, "the unmet list")
+    except DrsarError:
+        raise DrsarError(f"unmet list: ref '{ref}' is not in the specification") from None
 
 
 def load(path: str | Path | None = None) -> list[dict]:

@@ -270,11 +270,7 @@ def budget(spec: dict, ref: object, where: str) -> float:
     """The limit (in s) of the budget table a dotted name ("budgets.timing.reset") points to."""
     if not isinstance(ref, str) or not ref.startswith("budgets."):
         raise DrsarError(f"spec: {where} must name a budget (budgets....), got {ref!r}")
-    cur: object = spec
-    for part in ref.split("."):
-        if not isinstance(cur, dict) or part not in cur:
-            raise DrsarError(f"spec: {where} names {ref}, which is not in the specification")
-        cur = cur[part]
+    cur = specmod.entry(spec, ref, where)
     if not isinstance(cur, dict) or cur.get("unit") != "s":
         raise DrsarError(f"spec: {where} names {ref}, which is not a time budget (unit \"s\")")
     v = _num(cur, "limit", ref)

@@ -40,7 +40,7 @@ Scratch figures of these sizes (tt / ss / ff; +-1 mV, the worse sign):
   back-to-back run: no wrong decision at any corner in either view; the extracted netlist's systematic offset
   lay between +0.1 and +0.25 mV at every corner.
 
-Offset trim (a later issue, all four comparators): it loads dp and dn; its devices become further rows of the
+Offset trim (not built yet; the same for all four comparators): it loads dp and dn; its devices become further rows of the
 topology table with their own size keys, placed by the layout beyond the output inverters (see
 drsar.layout.strongarm).
 """

@@ -11,7 +11,7 @@ and OUTN = not xn (xp is the node that falls first when INP > INN, so OUTP rises
 READY. CLK does not enter the READY gate: READY falls only once an output has fallen, that is after the latch
 node behind it has been reset.
 
-Offset trim (a later issue): the trim loads the pair's drains dp and dn (they carry the input-referred signal
+Offset trim (not built yet): the trim loads the pair's drains dp and dn (they carry the input-referred signal
 before regeneration); its devices will be further rows of TOPOLOGY with their own size keys, and the layout
 places them beside the output-inverter NMOS at the ends of row N (see drsar.layout.strongarm).
 """

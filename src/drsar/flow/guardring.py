@@ -27,17 +27,8 @@ from ..errors import DrsarError
 from ..paths import rel
 from . import magic
 
-TAP = (65, 44)
-PSDM = (94, 20)
-DIFF = (65, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
+# the kit's GDS layers, from the one table the layout generator draws with
+from ..layout.tech import DIFF, LI, LICON, MCON, MET1, MET2, MET3, PSDM, TAP, VIA, VIA2  # noqa: E402
 CONDUCTORS = (TAP, LI, MET1, MET2, MET3)
 CUTS = ((LICON, TAP, LI), (MCON, LI, MET1), (VIA, MET1, MET2), (VIA2, MET2, MET3))
 LABEL_LAYER = {67: LI, 68: MET1, 69: MET2, 70: MET3}   # GDS layer of a text (any purpose) -> the shapes it names

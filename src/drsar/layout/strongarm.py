@@ -42,7 +42,7 @@ OUTP rises in met1 from M12's drain to its gate contact in gap2, OUTN from M14's
 row P2: the two wires are mirror images up to the gate lines. Internal nets carry text labels (label purpose, no
 pin) so extraction reports them by name.
 
-Offset trim (a later issue): its devices load dp and dn. They go beyond the output inverters, at the outer ends of
+Offset trim (not built yet): its devices load dp and dn. They go beyond the output inverters, at the outer ends of
 rows N and P (the ring moves out), and reach dp and dn in met2 from the dp/dn risers (met2 carries nothing else).
 """
 from __future__ import annotations
