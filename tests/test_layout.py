@@ -218,7 +218,7 @@ def test_layout_refuses_a_cell_it_does_not_draw():
     devs = list(MOD.DEVICES)
     cases = [
         [dataclasses.replace(d, s="VSS") if d.name == "M3" else d for d in devs],
-        [dataclasses.replace(d, w=0.5) if d.name == "M7" else d for d in devs],
+        [dataclasses.replace(d, w=round(d.w + 0.1, 3)) if d.name == "M7" else d for d in devs],
         [d for d in devs if d.name != "M20"],
     ]
     for case in cases:
