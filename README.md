@@ -60,9 +60,10 @@ and Debian does not ship them at these versions. A missing tool is an error that
 | `drsar gds comp4` | writes the cell's layout with gdstk to `build/comp4/comp4.gds` (never committed) |
 | `drsar drc comp4` | Magic `drc(full)` and the kit's KLayout deck (feol, beol, offgrid); both counts must be zero (`build/comp4/drc/drc.json`) |
 | `drsar lvs comp4` | Magic extraction and netgen with the kit's set-up (match, no property errors, pins), plus the port-order comparison (`build/comp4/lvs/lvs.json`) |
-| `drsar guardring comp4` | the layout check that finds a closed tap ring around the cell's devices (`build/comp4/guardring/guardring.json`) |
-| `drsar pex comp4` | Magic extraction with coupling capacitance, the netlist the extracted benches run (`build/comp4/pex/`); also an RC extraction whose per-net capacitance is compared with the C-only one (a report: no bench runs on it yet) |
-| `drsar bench comp4 [--mc N] [--seed S] [--extracted]` | the cell's benches at the specification's corners on the schematic or the extracted netlist, with an optional mismatch Monte Carlo (`build/comp4/bench/<view>.json`) |
+| `drsar guardring comp4` | the layout check: one closed p-tap ring around every device diffusion, contacted on each of its four sides (cuts at most 1.0 um apart) and tied to VSS (`build/comp4/guardring/guardring.json`) |
+| `drsar pex comp4` | Magic extraction with coupling capacitance, the netlist the extracted benches run (`build/comp4/pex/`); the extracted netlist must match the reference in netgen (capacitors ignored on its side only), hold on every routed net a capacitance within a factor 1.1 of a second, separate Magic extraction (and never zero), and have every nfet body on VSS; also an RC extraction whose per-net capacitance is compared with the C-only one (a report: no bench runs on it yet) |
+| `drsar bench comp4 [--mc N] [--seed S] [--extracted]` | the cell's benches at the specification's corners on the schematic or the extracted netlist: energy, decision time, the latch's reset time (READY, the outputs and every regeneration node of `[cells.comp4.reset]`), the back-to-back run of `[cells.comp4.back_to_back]` (CLK low for just the reset limit), and with `--mc` the mismatch Monte Carlo of the offset; the result records the hash of everything it was made from (`build/comp4/bench/<view>.json`) |
+| `drsar crosscheck comp4 [--extracted]` | the independent bench: every judged figure at every corner measured again by a second bench that shares no measurement code with the first (its own clock arithmetic from the specification, spicelib's raw-file reader, its own worst-value picking, a slow-ramp offset on the same Monte Carlo seeds) and compared within tolerances derived in `drsar/bench/crosscheck.py` (`build/comp4/bench/crosscheck_<view>.json`) |
 | `drsar signoff comp4` | judges every figure against the specification and writes `build/comp4/signoff.json` and the datasheet `docs/comp4.md` |
 | `drsar unmet [--check]` | prints the one list of unmet rows; `--check` fails when the list is not true against the sign-off reports |
 | `drsar plan [spec/drsar.toml]` | recomputes the split DAC from `[dac]`: per step its bit, comparator, capacitor, weight (top-plate and input-referred, in smallest steps and 12-bit LSB), radix and redundancy margin; the 16-step perturbation, full scale, LSB, input gain and kT/C floor; exits 1 naming every redundancy gap, 2 on a malformed specification (`build/system/plan.json`) |
@@ -72,7 +73,7 @@ and Debian does not ship them at these versions. A missing tool is an error that
 | `drsar budget [--no-offsets]` | derives the block limits (comparator noise and energy, the power and timing split, the offset difference per comparator boundary) and fails when `[budgets]` no longer follow from the model |
 | `drsar views` | not built yet: says so and exits non-zero (on the unmet list) |
 
-Make targets: `make netlist gds drc lvs guardring pex bench signoff unmet`, `make system` (`plan weights
+Make targets: `make netlist gds drc lvs guardring pex bench crosscheck signoff unmet`, `make system` (`plan weights
 energy-check fft`), `make mc` (the Monte Carlos with the specification's larger sample counts, comp4's and the
 model's), `make bench-model` (a benchmark, not a test: conversions and LMS updates per second on one core and the
 wall time of `drsar fft --mc 200`), `make clean`. A user error (an unknown cell or corner, a malformed
@@ -85,12 +86,27 @@ at every corner of `[signoff].corners` (tt 27 C 1.8 V, ss 85 C 1.62 V, ff -40 C 
 `[signoff].views` (schematic and extracted). A "max" limit passes when the figure is at most the limit, a "min"
 limit when it is at least the limit. It records each figure at each corner with its margin, the worst corner
 per figure (the greatest value for a max limit, the least for a min limit), and one verdict per term:
-schematic figures, extracted figures, Magic DRC, KLayout DRC, LVS, port order, guard ring. A missing file, a
-missing key, a value that is not a number or is NaN fails its term; it is never a pass or a zero.
+schematic figures, extracted figures, independent comparison, Magic DRC, KLayout DRC, LVS, port order, guard
+ring, extraction, report chain. A missing file, a missing key, a value that is not a number or is NaN fails its
+term; it is never a pass or a zero. Besides its limit, a figure fails when it cannot be that small: an energy or a
+time at or below zero, a reset that did not complete within the CLK-low phase, an offset sigma no larger than
+what the bisection's resolution alone gives n samples (or fewer than two distinct sample offsets: mismatch was
+off). A bench result is judged only when it names its netlist with that file's sha256 now and records the hash
+of every input it was made from (the DUT, the specification's corners, conditions, reset and back-to-back tables,
+the templates, the bench code) as `drsar bench` would make it now: a result from other inputs, without the hash,
+or with corners merged from several runs is stale and fails.
 
-It exits 1 when DRC, LVS, the port order or the guard ring fail (these are never on the unmet list), or when a
-figure misses and is not on the unmet list; it exits 2 when an input could not be read. No limit is ever
-revised: a figure that misses goes on the unmet list with its best value.
+The layout terms are not taken from the summaries alone: sign-off reads every tool report again with the flow's
+own parsers (Magic's DRC report and log, KLayout's report, netgen's report, JSON and log, the extracted netlists,
+the second extraction), checks that each still has the sha256 its step recorded and agrees with its summary, checks
+the guard ring again on the current GDS, and follows the chain GDS -> DRC, LVS, ring, extraction (each records
+the sha256 of the GDS it judged) -> extracted netlist (its sha256 in pex.json) -> extracted bench (which names
+that netlist and sha256). The independent comparison must be of the bench results judged (their sha256), cover
+every judged figure at every corner of both views, and agree within each row's tolerance (recomputed).
+
+It exits 1 when a layout term, the extraction, the report chain or the independent comparison fails (these are
+never on the unmet list), or when a figure misses and is not on the unmet list; it exits 2 when an input could
+not be read. No limit is ever revised: a figure that misses goes on the unmet list with its best value.
 
 `drsar fft` judges the model: it exits 1 when one of its checks fails (the FFT's SNDR, SFDR and THD against a
 sine fit of the same record, the LMS's convergence and stability, the noise-only SNDR against the noise powers

@@ -1,6 +1,6 @@
 # drsar system model: datasheet
 
-Written by `drsar fft --mc 30 --seed 11` at commit e5c226254016 (specification sha256 d1aa41fb88873de3a79a4498a5b1466e124d4365794ad3976ffce3c409272daf); the figures are in build/system/fft.json. Verdict of the command: PASS.
+Written by `drsar fft --mc 30 --seed 11` at commit 412277156e19+dirty (specification sha256 31ce87780930b3c4775d9bc5ca4e46768162ecdf31b42edbc8710d5b39a648f6); the figures are in build/system/fft.json. Verdict of the command: PASS.
 
 What this is: a behavioural model of the converter, run in numpy, not a circuit simulation and not an extracted view. The DAC's weights come from nodal analysis of the specification's capacitors with one Monte Carlo draw of capacitor mismatch per die (the kit's cap_mim_m3_1 mismatch model, binding, and 5 % on every capacitor, stress); each comparator is a threshold with its input-referred noise and a residual offset, the sampled kT/C noise is added, every sample is converted twice (offset double conversion) and the LMS of Nunes Section II-B learns the weights from the decisions. Each of 30 draws (seed 11) per mismatch case runs at every sign-off corner (tt, ss, ff) with noise off and on, and a coherent 512-point FFT (bin 53, fin 1.035 MHz, fs 10 MS/s, -1.0 dBFS) gives ENOB, SNDR, SFDR and THD. Every figure here is behavioural, not extracted: no figure on this page is a sign-off of the extracted converter.
 
@@ -96,8 +96,8 @@ units and margin: units of the smallest switched step.
 ## Derived limits (spec [budgets])
 
 - budgets.timing.sampling: <= 2e-08 s. Derivation: The track time the bootstrapped input switches get each sample: 13-bit settling of about 8.2 pF of sampling capacitance per side needs a time constant of at most 20 ns / ln(2^14) = 2.1 ns (on-resistance 250 ohm or less). Source: system model, timing split of the binding ODC-time row.
-- budgets.timing.decision: <= 1e-09 s. Derivation: CLK rise to READY rise of the comparator of a step, at +-1 mV. Source: system model, timing split of the binding ODC-time row (spine: comparator 4's decision time).
-- budgets.timing.reset: <= 3e-10 s. Derivation: CLK fall to the comparator's reset (READY low, outputs and latch nodes back). Source: system model, timing split of the binding ODC-time row (spine: comparator 4's reset time).
+- budgets.timing.decision: <= 1e-09 s. Derivation: CLK rise to READY rise of the comparator of a step, at +-1 mV. Source: system model, timing split of the binding ODC-time row.
+- budgets.timing.reset: <= 3e-10 s. Derivation: CLK fall to the comparator's reset (READY low, outputs and latch nodes back). Source: system model, timing split of the binding ODC-time row.
 - budgets.timing.delay: <= 4e-10 s. Derivation: The current-starved delay at its longest setting (Nunes Section II-E), which is also the DAC's settling time. Source: system model, timing split of the binding ODC-time row; Nunes Section II-E (tunable delay 140 to 400 ps).
 - budgets.timing.logic: <= 3e-10 s. Derivation: READY to the DAC switch and the next CLK through the SAR logic. Source: system model, timing split of the binding ODC-time row.
 - budgets.timing.odc_turnaround: <= 1e-09 s. Derivation: After each conversion: every switched capacitor back to V_CM and C_P to the other reference, settled. Source: system model, timing split of the binding ODC-time row.
