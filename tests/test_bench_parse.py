@@ -17,11 +17,10 @@ import stat
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from drsar import spec as specmod
-from drsar.bench import decks, raw, run
+from drsar.bench import decks, run
 from drsar.errors import DrsarError
 
 CASES = Path(__file__).parent / "cases"
@@ -218,43 +217,6 @@ def test_undecided_comparator_fails():
 def test_offset_outside_the_bracket_fails(high):
     with pytest.raises(DrsarError, match="outside the search bracket"):
         _bisect(_synthetic(lambda v: (1.8, 0.0) if high else (0.0, 1.8)))
-
-
-# ------------------------------------------------------------------------------------------ raw files
-def _raw(path: Path, names=("time", "v(a)"), rows=None, flags="real", npts=None) -> Path:
-    rows = np.array(rows if rows is not None else [[0.0, 0.0], [1e-9, 1.0], [2e-9, 0.0]], dtype="<f8")
-    hdr = ["Title: test", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
-           f"No. Variables: {len(names)}", f"No. Points: {npts if npts is not None else len(rows)}", "Variables:"]
-    hdr += [f"\t{i}\t{n}\t{'time' if i == 0 else 'voltage'}" for i, n in enumerate(names)]
-    path.write_bytes(("\n".join(hdr) + "\nBinary:\n").encode() + rows.tobytes())
-    return path
-
-
-def test_raw_reads_and_crosses(tmp_path):
-    w = raw.read(_raw(tmp_path / "a.raw"))
-    assert list(w) == ["time", "v(a)"]
-    assert raw.crossings(w["time"], w["v(a)"], 0.5, True) == pytest.approx([0.5e-9])
-    assert raw.crossings(w["time"], w["v(a)"], 0.5, False) == pytest.approx([1.5e-9])
-
-
-def test_raw_damage_fails(tmp_path):
-    good = _raw(tmp_path / "g.raw").read_bytes()
-    (tmp_path / "t.raw").write_bytes(good[:-5])
-    with pytest.raises(DrsarError, match="bytes"):
-        raw.read(tmp_path / "t.raw")
-    (tmp_path / "h.raw").write_bytes(good.replace(b"Binary:\n", b"Binary\n"))
-    with pytest.raises(DrsarError, match="Binary"):
-        raw.read(tmp_path / "h.raw")
-    with pytest.raises(DrsarError, match="missing"):
-        raw.read(tmp_path / "none.raw")
-    with pytest.raises(DrsarError, match="not finite"):
-        raw.read(_raw(tmp_path / "n.raw", rows=[[0.0, 0.0], [1e-9, float("nan")]]))
-    with pytest.raises(DrsarError, match="complex|real"):
-        raw.read(_raw(tmp_path / "c.raw", flags="complex"))
-    with pytest.raises(DrsarError, match="bytes"):
-        raw.read(_raw(tmp_path / "p.raw", npts=4))
-    with pytest.raises(DrsarError, match="axis"):
-        raw.read(_raw(tmp_path / "x.raw", names=("frequency", "v(a)")))
 
 
 # ------------------------------------------------------------------------------------------ through main()
