@@ -706,3 +706,33 @@ def test_every_judged_figure_is_compared_at_every_corner_and_view(spec, clean):
         assert set(rep["crosscheck"][view]) == measured
         for n in measured:
             assert set(rep["crosscheck"][view][n]) == set(corners(spec))
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+@pytest.mark.parametrize("run_key", ["+0.001", "-0.001"])
+def test_ready_falling_before_the_latch_has_reset_fails(spec, clean, view, run_key):
+    """READY must fall last: one latch node back one step after READY at one input fails t_reset there alone, even
+    when t_reset is inside its limit; READY and the node at the same time passes."""
+    r = copy.deepcopy(clean)
+    parts = r[view]["corners"]["ff"]["detail"]["runs"][run_key]["t_reset_parts"]
+    parts["dn"] = math.nextafter(parts["ready"], math.inf)
+    rep = judge(spec, CELL, r, [])
+    rec = rep["views_data"][view]["figures"]["t_reset"]
+    assert [c for c, cr in rec["corners"].items() if cr["verdict"] == "fail"] == ["ff"]
+    assert "READY fell before the latch had reset" in rec["corners"]["ff"]["reason"] and "dn" in rec["corners"]["ff"]["reason"]
+    parts["dn"] = parts["ready"]
+    assert judge(spec, CELL, r, [])["views_data"][view]["figures"]["t_reset"]["verdict"] == "pass"
+
+
+@pytest.mark.parametrize("damage", ["no runs", "no ready part", "only ready"])
+def test_reset_parts_not_given_fail_t_reset(spec, clean, damage):
+    r = copy.deepcopy(clean)
+    det = r["extracted"]["corners"]["tt"]["detail"]
+    if damage == "no runs":
+        det.pop("runs")
+    elif damage == "no ready part":
+        det["runs"]["+0.001"]["t_reset_parts"].pop("ready")
+    else:
+        det["runs"]["-0.001"]["t_reset_parts"] = {"ready": 1e-10}
+    rec = judge(spec, CELL, r, [])["views_data"]["extracted"]["figures"]["t_reset"]
+    assert [c for c, cr in rec["corners"].items() if cr["verdict"] == "fail"] == ["tt"]

@@ -40,7 +40,8 @@ def copy_build(tmp: Path) -> Path:
     (root / "spec").mkdir(parents=True)
     for f in ("drsar.toml", "unmet.toml"):
         shutil.copy(REPO / "spec" / f, root / "spec" / f)
-    skip = shutil.ignore_patterns("tran", "mc", "b2b", "check", "ramp")
+    def skip(folder: str, names: list[str]) -> list[str]:     # the ngspice run folders of the benches
+        return [n for n in names if Path(folder).name == "bench" and (Path(folder) / n).is_dir()]
     shutil.copytree(BUILD, root / "build" / CELL, ignore=skip)
     return root
 
@@ -109,4 +110,5 @@ def test_every_parasitic_capacitor_zeroed_fails(tmp_path, clean):
     net = root / "build" / CELL / "pex" / f"{CELL}_pex.spice"
     net.write_text(re.sub(r"(?m)^(C\S+\s+\S+\s+\S+\s+)\S+", r"\g<1>0", net.read_text()))
     code, rep = signoff(root)
-    assert code == 1 and {"extraction", "chain"} <= failing(rep)
+    # the extracted bench result now names a netlist that changed: stale, an input sign-off cannot judge (exit 2)
+    assert code == 2 and {"extraction", "chain", "extracted_figures"} <= failing(rep)

@@ -218,6 +218,7 @@ def lower_bound(name: str, value: float, cdata: dict, where: str) -> str | None:
         if done is not True:
             return (f"{where}.t_reset_complete is {done!r}: the latch did not reset within the CLK-low phase "
                     f"(the value is the phase's length, a bound, not a reset time)")
+        return ready_last(cdata, where)
     if name == "offset_sigma":
         try:
             fl = _number(_get(cdata, "offset_sigma_floor", where=where), f"{where}.offset_sigma_floor")
@@ -227,6 +228,28 @@ def lower_bound(name: str, value: float, cdata: dict, where: str) -> str | None:
         if value <= fl or n < 2:
             return (f"{where}.offset_sigma {show(value, 'V')} with {n} distinct sample offsets: no more than the "
                     f"{show(fl, 'V')} the bisection's resolution alone gives, so mismatch was off")
+    return None
+
+
+def ready_last(cdata: dict, where: str) -> str | None:
+    """READY must not fall before the latch has reset: at each decision input, READY's fall through 50 % is the last
+    part of the reset (detail.runs.<input>.t_reset_parts), or the SAR logic could start the next step on a latch
+    still holding its last decision. Returns why not, or None."""
+    try:
+        runs = _get(cdata, "detail", "runs", where=where)
+        if not isinstance(runs, dict) or not runs:
+            raise Bad(f"{where}.detail.runs holds no decision input")
+        for key, r in runs.items():
+            parts = _get(r, "t_reset_parts", where=f"{where}.detail.runs.{key}")
+            if not isinstance(parts, dict) or "ready" not in parts or len(parts) < 2:
+                raise Bad(f"{where}.detail.runs.{key}.t_reset_parts names no READY part and latch parts")
+            t = {k: _number(v, f"{where}.detail.runs.{key}.t_reset_parts.{k}") for k, v in parts.items()}
+            other = max((k for k in t if k != "ready"), key=lambda k: t[k])
+            if t["ready"] < t[other]:
+                return (f"READY fell before the latch had reset at INP-INN = {key} V: READY at "
+                        f"{show(t['ready'], 's')}, {other} back only at {show(t[other], 's')}")
+    except Bad as exc:
+        return str(exc)
     return None
 
 

@@ -64,6 +64,24 @@ ngspice 45, the bench conditions of [cells.comp4.conditions] and the back-to-bac
     resized to a 2.0 um pair, 1.2 um tail, 0.42 um latch PMOS and reset devices, 0.5 um equalizer, 0.7 um NOR
     PMOS: 140.0 fJ, 865 ps, 278 ps (no wrong back-to-back decision at ss); without any wiring capacitor:
     126.2 fJ. Reaching 140 fJ needs a floorplan with about half this wiring as well as smaller devices.
+  Third round (a new floorplan; scratch runs as above on drawn, checked and extracted layouts): the cost of each
+    group of wiring capacitance (each group removed from the extracted netlist resized to the sizes above, ff,
+    fJ per fF): xp-xn 10.8, CLK to xp/xn/dp/dn 9.9, xp/xn to the outputs 9.5, CLK to the outputs 6.5, xp/xn to
+    dp/dn 5.6, the READY logic's nets 4.4, xp/xn to the rails 3.9, CLK to the rails 3.9, the outputs to the
+    rails 2.4, dp/dn to the others 1.4: spread over every group, about 45 fJ in all (48 fJ measured); no one
+    structure is a large lever. Those sizes drawn in this floorplan: 163.7 fJ but a 1036 ps decision at ss. A
+    CLK route outside the core (one met1/met2 route along the left edge): CLK's coupling to xp, xn, dp and dn
+    fell from 0.84 to 0.32 fF, its coupling to VSS rose from 0.82 to 1.25 fF, and the route broke the symmetry
+    (0.077 fF to dp, 0.026 fF to dn): every +1 mV decision went wrong at every corner. A mirrored pair of outer
+    routes: symmetric, but 2.09 fF to VSS, more cost than today's. An outer riser with a full-width met2 bar at
+    the CLK contacts: no gain. Without the equalizer: 167.4 fJ and 5 wrong back-to-back decisions at tt and ss
+    (also with 0.6 um reset devices). Size sets in this floorplan: 171.0 fJ at 992 ps; 169.2 fJ at 982 ps and
+    295 ps reset; every gain came out of the timing margins. The extracted netlist with every wiring capacitor
+    scaled by 0.5 and a smaller set (1.6 um pair, 1.0 um tail, 0.6 um latch NMOS, 0.42 um latch PMOS, reset
+    devices and equalizer, 0.8 um output NMOS, 0.6 um NOR PMOS): 131.9 fJ, 937 ps, 291 ps; by 0.6: 136.9 fJ,
+    976 ps, 299 ps. A floorplan that meets the limit needs about half the weighted wiring cost, a shorter CLK
+    path to MT and a shorter crossing, all mirror-symmetric (an asymmetry near the core gives offsets above
+    1 mV and back-to-back errors); none was drawn that does. The energy stays on the unmet list.
 
 Figures of these sizes (drsar bench; tt / ss / ff; +-1 mV, the worse sign):
   schematic  energy 110.0 / 91.2 / 129.7 fJ, t_decision 460 / 678 / 320 ps, t_reset 159 / 236 / 112 ps
