@@ -13,14 +13,20 @@ specification). The rest of the converter is not built yet: it is on the unmet l
 
 ## Status
 
-comp4 meets its four measured limits at tt, ss and ff, on the schematic and on the C-only extracted netlist; it
-is clean in Magic and KLayout DRC, matches in LVS with pins and sizes, and its guard-ring check passes. Worst
-corners, from `make` (`drsar bench comp4 --mc 30 --seed 11` with and without `--extracted`, then `drsar signoff
-comp4`) at commit e5c226254016 (the same figures as at 3c36a6019087), all extracted: energy 135.4 fJ at ff (limit <= 140 fJ), decision time 0.946 ns
-at ss (<= 1.0 ns), reset time 0.151 ns at ss (<= 0.3 ns), offset sigma 25.6 mV at ss (<= 46.1 mV, 30 samples,
-seed 11). The margins on energy and decision time are small (3 % and 5 %). comp4's noise now has a limit (2.6 mV,
-derived by the system model) but no bench measures it yet: it is a listed miss of its sign-off. Every figure
-with its corner, view and Monte Carlo statistics is in the datasheet docs/comp4.md.
+comp4 is clean in Magic and KLayout DRC, matches in LVS with pins, sizes and port order, passes its guard-ring
+check (closed, contacted on every side, on VSS), and its extracted netlist matches the reference in netgen with a
+plausible parasitic capacitance on every net; every report is read again and chained to the GDS by sha256. Its
+reset is the latch's real reset (READY, the outputs and every regeneration node back, READY last), and it makes no
+wrong decision in the back-to-back run with CLK low for just the 0.3 ns reset share. Worst corners, from the
+clean-clone CI run (`make`: `drsar bench comp4 --mc 30 --seed 11` with and without `--extracted`, `drsar
+crosscheck comp4` both views, `drsar signoff comp4`) at commit 7115bb3: extracted energy 173.9 fJ at ff and
+145.1 fJ at tt, past the 140 fJ limit (on the unmet list; the schematic's worst is 129.7 fJ at ff); extracted
+decision time 0.942 ns at ss (<= 1.0 ns), reset time 0.286 ns at ss (<= 0.3 ns), offset sigma 17.4 mV at ss
+(<= 46.1 mV, 30 samples, seed 11). The margins on decision and reset time are small (6 % and 5 %). All 30 judged
+figures (5 figures x 3 corners x 2 views) agree with the independent bench within their tolerances. comp4's noise
+(limit 2.6 mV, derived by the system model) has no bench yet: a listed miss. Three rounds of attempts at the
+extracted energy, with their figures, are in the docstring of `src/drsar/cells/comp4.py`. Every figure with its
+corner, view and Monte Carlo statistics is in the datasheet docs/comp4.md.
 
 The system model (docs/system.md, with its plots): with every block at its derived limit, the behavioural
 converter meets the binding ENOB and SFDR rows over 30 kit-mismatch draws at tt, ss and ff (least ENOB 10.61 bit
@@ -103,6 +109,11 @@ the guard ring again on the current GDS, and follows the chain GDS -> DRC, LVS, 
 the sha256 of the GDS it judged) -> extracted netlist (its sha256 in pex.json) -> extracted bench (which names
 that netlist and sha256). The independent comparison must be of the bench results judged (their sha256), cover
 every judged figure at every corner of both views, and agree within each row's tolerance (recomputed).
+
+The two benches share ngspice, the kit's model library and spinit, the DUT netlist file (the same bytes), the
+specification (each reads it with its own code), the Monte Carlo seeds (the independent bench takes each sample's
+seed from bench 1's result, so both simulate the same dies) and drsar's small helpers (the subprocess call, jinja2
+and number printing, the .subckt port reader, the specification loader): `drsar.bench.crosscheck.SHARED`.
 
 It exits 1 when a layout term, the extraction, the report chain or the independent comparison fails (these are
 never on the unmet list), or when a figure misses and is not on the unmet list; it exits 2 when an input could
