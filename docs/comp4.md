@@ -1,8 +1,8 @@
 # comp4: datasheet
 
-Written by `drsar signoff comp4` at commit cf85c5222f16 from the files under build/comp4/ (listed below). The figures were made by the commands named with each view. Limits are the specification's (spec/drsar.toml, [cells.comp4.limits]); a limit is never revised.
+Written by `drsar signoff comp4` at commit dc4346bde0ca from the files under build/comp4/ (listed below). The figures were made by the commands named with each view. Limits are the specification's (spec/drsar.toml, [cells.comp4.limits]); a limit is never revised.
 
-Function: OUTP high when INP > INN; READY rises when a decision is out (CLK high), falls on reset (CLK low). Ports, in order: VDD VSS CLK INP INN OUTP OUTN READY.
+Function: OUTP high when INP > INN; READY = OUTP or OUTN: it rises when a decision is out and falls once the latch and the outputs have been reset (CLK low). Ports, in order: VDD VSS CLK INP INN OUTP OUTN READY.
 
 Corners (spec [corners], judged in every view of [signoff]): tt (tt models, 27 C, 1.8 V); ss (ss models, 85 C, 1.62 V); ff (ff models, -40 C, 1.98 V).
 Bench conditions (spec [cells.comp4.conditions]): vcm 0.9 V, cload 5 fF, fclk 250 MHz, duty 50 %, tedge 30 ps, vin_decision 1 mV and -1 mV.
