@@ -303,10 +303,23 @@ def test_res_ext_rewrite_keeps_each_cap_once(tmp_path):
         [l for l in ext.splitlines() if l.startswith("cap ")]
 
 
+def records(*recs: tuple) -> str:
+    """Text in the record grammar of Magic's .ext / .res.ext files, composed here by the test (not written by Magic):
+    one line per record, its keyword then its fields; a name is quoted as Magic quotes it."""
+    return "".join(" ".join(f'"{v}"' if isinstance(v, Name) else str(v) for v in rec) + "\n" for rec in recs)
+
+
+class Name(str):
+    """A net or node name: records() writes it quoted."""
+
+
 def test_res_ext_rewrite_renames_a_killed_net():
-    ext = ('node "a_1#" 10 100 0 0 p 0 0\nnode "OUT" 10 50 90 90 m1 0 0\ncap "a_1#" "OUT" 40\n')
-    res = ('rnode "a_1#.n0" 0 30 1 1 0\nrnode "a_1#.t0" 0 10 50 50 0\nresist "a_1#.n0" "a_1#.t0" 100\n'
-           'killnode "a_1#"\ndevice msubckt m 0 0 1 1  "a_1#.t0" "x" 2 0 "y" 1 1,1 "z" 1 1,1\n')
+    a, a0, at, out = Name("a_1#"), Name("a_1#.n0"), Name("a_1#.t0"), Name("OUT")
+    ext = records(("node", a, 10, 100, 0, 0, "p", 0, 0), ("node", out, 10, 50, 90, 90, "m1", 0, 0),
+                  ("cap", a, out, 40))
+    res = records(("rnode", a0, 0, 30, 1, 1, 0), ("rnode", at, 0, 10, 50, 50, 0), ("resist", a0, at, 100),
+                  ("killnode", a), ("device", "msubckt", "m", 0, 0, 1, 1, "", at, Name("x"), 2, 0, Name("y"), 1,
+                                    "1,1", Name("z"), 1, "1,1"))
     new_ext, new_res, rec = pex.rewrite_res_ext(ext, res)
     assert rec["a_1#"]["killed"] and rec["a_1#"]["renamed"]
     assert "killnode" not in new_res
@@ -339,38 +352,39 @@ def test_res_ext_rewrite_real_killed_net(tmp_path):
     assert pex.net_of("OUTP.n3") == "OUTP"
 
 
-@pytest.mark.parametrize("res", ['bogus line\n', 'rnode "x.n0" 0\n', 'rnode x.n0 0 1 2 3 0\n',
-                                 'rnode "nonet.n0" 0 1 2 3 0\n'])
+@pytest.mark.parametrize("res", [records(("bogus", "line")), records(("rnode", Name("x.n0"), 0)),
+                                 records(("rnode", "x.n0", 0, 1, 2, 3, 0)),
+                                 records(("rnode", Name("nonet.n0"), 0, 1, 2, 3, 0))])
 def test_res_ext_garbled_fails(res):
     with pytest.raises(DrsarError):
-        pex.rewrite_res_ext('node "x" 1 2 3 4 m1\n', res)
+        pex.rewrite_res_ext(records(("node", Name("x"), 1, 2, 3, 4, "m1")), res)
 
 
 # ------------------------------------------------------------------------------- extracted netlist and .ext
-NETLIST = """* NGSPICE file created from inv.ext - technology: sky130A
+def inv_netlist() -> str:
+    """An extracted-netlist-shaped subcircuit of an inverter with four capacitors, composed here by the test (not
+    written by Magic or ngspice): the grammar drsar.flow.pex.parse_netlist reads."""
+    devices = [("X0", "Y A VSS VSS", "sky130_fd_pr__nfet_01v8"), ("X1", "Y A VDD VDD", "sky130_fd_pr__pfet_01v8")]
+    caps = [("C0", "A Y", "0.1f"), ("C1", "Y VSS", "0.2f"), ("C2", "A VSS", "0.3f"), ("C3", "VDD VSS", "1f")]
+    lines = ["* inverter composed by tests/test_flow_parsers.py", "", ".subckt inv VDD VSS A Y"]
+    lines += [f"{n} {nets} {m} ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15" for n, nets, m in devices]
+    lines += [f"{n} {nets} {v}" for n, nets, v in caps]
+    return "\n".join(lines + [".ends", ""])
 
-.subckt inv VDD VSS A Y
-X0 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
-X1 Y A VDD VDD sky130_fd_pr__pfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
-C0 A Y 0.1f
-C1 Y VSS 0.2f
-C2 A VSS 0.3f
-C3 VDD VSS 1f
-.ends
-"""
-EXT = """timestamp 0
-version 8.3
-tech sky130A
-style ngspice()
-scale 1000 2 500000
-port "A" 1 0 0 1 1 m1
-node "A" 0 150 0 0 m1 0 0
-node "Y" 0 100 1 1 m1 0 0
-node "VDD" 0 500 2 2 m1 0 0
-substrate "VSS" 0 0 3 3 m1 0 0
-cap "A" "Y" 50
-device msubckt sky130_fd_pr__nfet_01v8 0 0 1 1 l=30 w=84 "VSS" "A" 60 0 "Y" 84 1,1 "VSS" 84 1,1
-"""
+
+def inv_ext() -> str:
+    """The inverter's node and capacitance records in the .ext grammar (composed by records(), not by Magic):
+    node caps 150, 100 and 500 aF x scale, a 50 aF coupling cap, VSS the substrate."""
+    return records(("scale", 1000, 2, 500000), ("port", Name("A"), 1, 0, 0, 1, 1, "m1"),
+                   ("node", Name("A"), 0, 150, 0, 0, "m1", 0, 0), ("node", Name("Y"), 0, 100, 1, 1, "m1", 0, 0),
+                   ("node", Name("VDD"), 0, 500, 2, 2, "m1", 0, 0),
+                   ("substrate", Name("VSS"), 0, 0, 3, 3, "m1", 0, 0), ("cap", Name("A"), Name("Y"), 50),
+                   ("device", "msubckt", "sky130_fd_pr__nfet_01v8", 0, 0, 1, 1, "l=30", "w=84", Name("VSS"),
+                    Name("A"), 60, 0, Name("Y"), 84, "1,1", Name("VSS"), 84, "1,1"))
+
+
+NETLIST = inv_netlist()
+EXT = inv_ext()
 
 
 def test_netlist_parsed_strictly():
