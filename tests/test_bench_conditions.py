@@ -8,7 +8,6 @@ import tomllib
 
 import pytest
 
-from drsar import spec as specmod
 from drsar.bench import decks
 from drsar.errors import DrsarError
 from drsar.paths import repo_root
@@ -20,11 +19,6 @@ CELL = "comp4"
 def raw_spec() -> dict:
     with (repo_root() / "spec" / "drsar.toml").open("rb") as fh:
         return tomllib.load(fh)
-
-
-@pytest.fixture(scope="module")
-def spec() -> dict:
-    return specmod.load()
 
 
 def _lines(deck: str, prefix: str) -> list[list[str]]:

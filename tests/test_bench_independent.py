@@ -25,7 +25,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from drsar import cli, spec as specmod
+from drsar import cli
 from drsar.bench import crosscheck as cc
 from drsar.bench import independent as ind
 from drsar.errors import DrsarError
@@ -284,11 +284,6 @@ def test_cli_garbled_bench1_file_exits_2_with_one_line(tmp_path, monkeypatch, ca
 
 
 # ------------------------------------------------------------------------------------------ specification, clock
-@pytest.fixture(scope="module")
-def spec():
-    return specmod.load()
-
-
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_setup_reads_the_specification(spec, corner):
     s = ind.setup(spec, CELL, corner)

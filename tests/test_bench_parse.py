@@ -19,7 +19,6 @@ from pathlib import Path
 
 import pytest
 
-from drsar import spec as specmod
 from drsar.bench import decks, run
 from drsar.errors import DrsarError
 
@@ -30,11 +29,6 @@ B2B_LOG = CASES / "bench_b2b_tt_ngspice_log.txt"
 B2B_WRONG_LOG = CASES / "bench_b2b_wrong_undecided_log.txt"
 NO_DP_LOG = CASES / "bench_tran_no_dp_ngspice_log.txt"
 CELL = "comp4"
-
-
-@pytest.fixture(scope="module")
-def spec() -> dict:
-    return specmod.load()
 
 
 @pytest.fixture(scope="module")

@@ -54,12 +54,6 @@ def test_worse_picks_the_greater_in_both_orders():
 
 
 @pytest.fixture(scope="module")
-def spec() -> dict:
-    from drsar import spec as specmod
-    return specmod.load()
-
-
-@pytest.fixture(scope="module")
 def runs(spec) -> list[dict]:
     return decks.tran_runs(spec, "comp4", "tt")
 

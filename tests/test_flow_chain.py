@@ -18,7 +18,6 @@ import gdstk
 import pytest
 
 import flow_gdsedit as E
-from drsar import spec as specmod
 from drsar.flow import chain
 from drsar.tools import sha256_file
 
@@ -56,11 +55,6 @@ DECISIVE = {
     "pex/check/comp4.ext": (r'^(cap "\S+" "\S+" [0-9.]+)$', r"\1x"),
     "pex/netgen/comp4_pex_lvs.out": (r"^(Number of nets: \d+)", r"\1x"),
 }
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return specmod.load()
 
 
 @pytest.fixture(scope="module")

@@ -19,11 +19,6 @@ CASES = Path(__file__).parent / "cases"
 CELL = "comp4"
 
 
-@pytest.fixture(scope="module")
-def spec() -> dict:
-    return specmod.load()
-
-
 @pytest.fixture(autouse=True)
 def reports_read_again(monkeypatch):
     """The synthetic sets have no tool reports: drsar.flow.chain.verify (tested on real reports in

@@ -20,16 +20,10 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from drsar import spec as specmod
 
 CELL = "comp4"
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build" / CELL
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return specmod.load()
 
 
 def copy_build(tmp: Path) -> Path:

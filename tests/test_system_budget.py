@@ -8,13 +8,7 @@ import copy
 import numpy as np
 import pytest
 
-from drsar import spec as specmod
 from drsar.system import budget, model
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return specmod.load()
 
 
 @pytest.fixture(scope="module")

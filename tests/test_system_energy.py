@@ -24,18 +24,12 @@ import sys
 import numpy as np
 import pytest
 
-from drsar import spec as specmod
 from drsar.errors import DrsarError
 from drsar.system import energy, energy_check as ec
 
 import treecopy
 
 PLANTED = "energy_perturbation_sign.patch"
-
-
-@pytest.fixture(scope="module")
-def spec() -> dict:
-    return specmod.load()
 
 
 @pytest.fixture(scope="module")

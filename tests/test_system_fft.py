@@ -19,11 +19,6 @@ from drsar.system import fft, model, noisecheck, sinefit
 ROOT = Path(__file__).resolve().parent.parent
 
 
-@pytest.fixture(scope="module")
-def spec():
-    return specmod.load()
-
-
 def loop(draw, corner, noise="on", mismatch="kit", enob=11.0, sfdr=85.0, fit_diff=0.0, fit_fig="sndr_db",
          diverged=False, stab=0.1):
     figs = {"enob": enob, "sndr_db": enob * 6.02 + 1.76, "sfdr_db": sfdr, "thd_db": -90.0}

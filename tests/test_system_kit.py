@@ -9,17 +9,11 @@ from pathlib import Path
 
 import pytest
 
-from drsar import spec as specmod
 from drsar.errors import DrsarError
 from drsar.system import kit
 
 FILES = ("continuous/models_capacitors.spice", "continuous/models_global.spice",
          "continuous/parameters_cap_nom.spice", "sky130.lib.spice")
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return specmod.load()
 
 
 def test_the_installed_kits_values(spec):

@@ -13,16 +13,10 @@ import numpy as np
 import pytest
 
 import treecopy
-from drsar import spec as specmod
 from drsar.errors import DrsarError
 from drsar.system import converter as cv, dac, fft, lms, model, spectrum, stats
 
 NOISE = np.array([1.0e-3, 0.53e-3, 0.86e-3, 2.6e-3])
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return specmod.load()
 
 
 @pytest.fixture(scope="module")

@@ -17,18 +17,12 @@ import re
 
 import pytest
 
-from drsar import spec as specmod
 from drsar.errors import DrsarError
 from drsar.system import dac, proof
 
 PARASITICS = {"top_msb": 150.0, "top_lsb": 80.0, "bridge": 6.0}   # fF
 # a param printed to 6 significant digits is within 5e-6 of its value (relative), the run itself within 1e-9
 PRINT_BOUND = 5e-6 + 1e-9
-
-
-@pytest.fixture(scope="module")
-def spec() -> dict:
-    return specmod.load()
 
 
 @pytest.fixture(scope="module")

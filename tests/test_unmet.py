@@ -9,16 +9,11 @@ from pathlib import Path
 
 import pytest
 
-from drsar import signoff, spec as specmod, unmet
+from drsar import signoff, unmet
 from drsar.errors import DrsarError
 
 CASES = Path(__file__).parent / "cases"
 CELL = "comp4"
-
-
-@pytest.fixture(scope="module")
-def spec() -> dict:
-    return specmod.load()
 
 
 @pytest.fixture(scope="module")

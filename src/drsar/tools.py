@@ -59,3 +59,14 @@ def git_commit(root: Path) -> str:
         return h.stdout.strip() + ("+dirty" if d.stdout.strip() else "")
     except (OSError, subprocess.TimeoutExpired):
         return "unknown"
+
+
+def write_json(path: Path, data: dict, allow_nan: bool = True) -> Path:
+    """A report as JSON, written whole or not at all (a temporary file renamed over the old report)."""
+    import json
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(path.suffix + ".tmp")
+    tmp.write_text(json.dumps(data, indent=2, allow_nan=allow_nan) + "\n")
+    tmp.replace(path)
+    return path

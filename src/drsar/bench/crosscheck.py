@@ -402,9 +402,7 @@ def crosscheck(spec: dict, cell: str, extracted: bool = False, jobs: int | None 
            "shared": SHARED, "differences": diffs, "seconds": _seconds(seconds, time.monotonic() - t0),
            "pass": not diffs}
     target = cell_dir(cell) / "bench" / f"crosscheck_{view}.json"
-    tmp = target.with_suffix(".json.tmp")
-    tmp.write_text(json.dumps(out, indent=2, allow_nan=False) + "\n")
-    tmp.replace(target)
+    tools.write_json(target, out, allow_nan=False)
     out["path"] = target
     return out
 

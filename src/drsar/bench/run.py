@@ -567,8 +567,4 @@ def write_json(cell: str, view: str, dut: Path, dut_bytes: bytes, corners: dict,
     path = cell_dir(cell) / "bench" / f"{view}.json"
     data = {"cell": cell, "view": view, "command": command, "commit": commit, "netlist": rel(dut),
             "netlist_sha256": _sha(dut_bytes), "inputs_sha256": inputs_sha, "inputs": inputs, "corners": corners}
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".json.tmp")
-    tmp.write_text(json.dumps(data, indent=2, allow_nan=False) + "\n")
-    tmp.replace(path)
-    return path
+    return tools.write_json(path, data, allow_nan=False)

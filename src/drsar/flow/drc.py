@@ -179,7 +179,7 @@ def main(spec: dict, cell: str) -> int:
     out = rundir / "drc.json"
     magic.fresh(out)
     res = check(spec, cell, rundir=rundir)
-    magic.write_json(out, res)
+    tools.write_json(out, res)
     print(f"drc {cell}: Magic drc(full) {res['magic']['errors']} errors, KLayout sky130A_mr "
           f"{res['klayout']['errors']} errors -> {'PASS' if res['pass'] else 'FAIL'} ({rel(out)})")
     return 0 if res["pass"] else 1

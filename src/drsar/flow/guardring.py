@@ -253,6 +253,6 @@ def main(spec: dict, cell: str) -> int:
     out = rundir / "guardring.json"
     magic.fresh(out)
     res = check(magic.default_gds(cell), cell)
-    magic.write_json(out, res)
+    tools.write_json(out, res)
     print(f"guardring {cell}: {summary(res)} ({rel(out)})")
     return 0 if res["pass"] else 1

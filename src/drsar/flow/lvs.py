@@ -222,7 +222,7 @@ def main(spec: dict, cell: str) -> int:
     if res["port_order"]["reference"] != spec_ports:
         res["port_order"]["ok"] = False
         res["pass"] = False
-    magic.write_json(out, res)
+    tools.write_json(out, res)
     n = res["netgen"]
     print(f"lvs {cell}: netgen '{n['final']}', property errors {n['property_errors']}, pins ok {n['pins_ok']}, "
           f"port order ok {res['port_order']['ok']} -> {'PASS' if res['pass'] else 'FAIL'} ({rel(out)})")

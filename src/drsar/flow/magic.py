@@ -133,10 +133,6 @@ def step_dir(cell: str, step: str) -> Path:
     return d
 
 
-def write_json(path: Path, data: dict) -> Path:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=2, sort_keys=False) + "\n")
-    return path
 
 
 def load_json(path: Path, what: str, missing_hint: str = "") -> Any:

@@ -524,7 +524,7 @@ def main(spec: dict, cell: str) -> int:
     out = rundir / "pex.json"
     magic.fresh(out)
     res = check(spec, cell, magic.default_gds(cell), lvs.reference_path(cell), rundir)
-    magic.write_json(out, res)
+    tools.write_json(out, res)
     po, pl = res["port_order"], res["plausibility"]
     print(f"pex {cell}: C-only {res['capacitors']} caps, {res['total_cap_F'] * 1e15:.2f} fF total, port order "
           f"{'ok' if po['ok'] else 'WRONG ' + ' '.join(po['extracted'])}; netgen vs reference "
