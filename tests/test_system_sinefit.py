@@ -238,19 +238,13 @@ def test_frequency_outside_range_raises(fit, f):
 
 
 @pytest.mark.parametrize("fit", [three_param, four_param])
-def test_two_cycles_is_the_least(fit):
-    y = clean(64, 2)
-    with pytest.raises(DrsarError, match="cycles"):
-        fit(y, 1.99 * FS / 64, FS)
-    assert three_param(y, 2.0 * FS / 64, FS)["amplitude"] == pytest.approx(1.0, rel=0.05)
-
-
-@pytest.mark.parametrize("fit", [three_param, four_param])
-def test_one_bin_below_nyquist_is_the_most(fit):
-    y = clean(64, 31)
-    with pytest.raises(DrsarError, match="below fs/2"):
-        fit(y, 31.01 * FS / 64, FS)
-    assert three_param(y, 31.0 * FS / 64, FS)["amplitude"] == pytest.approx(1.0, rel=0.05)
+@pytest.mark.parametrize("cycles, past, words", [(2, 1.99, "cycles"), (31, 31.01, "below fs/2")],
+                         ids=["two cycles is the least", "one bin below Nyquist is the most"])
+def test_frequency_range_edges(fit, cycles, past, words):
+    y = clean(64, cycles)
+    with pytest.raises(DrsarError, match=words):
+        fit(y, past * FS / 64, FS)
+    assert three_param(y, cycles * FS / 64, FS)["amplitude"] == pytest.approx(1.0, rel=0.05)
 
 
 @pytest.mark.parametrize("iterations", [0, -1, 1.5, True, "3", None], ids=repr)
