@@ -1,6 +1,6 @@
 # comp4: datasheet
 
-Written by `drsar signoff comp4` at commit dc4346bde0ca from the files under build/comp4/ (listed below). The figures were made by the commands named with each view. Limits are the specification's (spec/drsar.toml, [cells.comp4.limits]); a limit is never revised.
+Written by `drsar signoff comp4` at commit 250bd3dd7f4a from the files under build/comp4/ (listed below). The figures were made by the commands named with each view. Limits are the specification's (spec/drsar.toml, [cells.comp4.limits]); a limit is never revised.
 
 Function: OUTP high when INP > INN; READY = OUTP or OUTN: it rises when a decision is out and falls once the latch and the outputs have been reset (CLK low). Ports, in order: VDD VSS CLK INP INN OUTP OUTN READY.
 
@@ -26,7 +26,7 @@ Misses on the unmet list (`drsar unmet`): schematic noise, extracted energy, ext
 
 ## Schematic figures
 
-Made by `drsar bench comp4 --mc 30 --seed 11` at commit cf85c5222f16 (netlist build/comp4/netlist/comp4.spice; its sha256 matches the file now).
+Made by `drsar bench comp4 --mc 30 --seed 11` at commit 250bd3dd7f4a (netlist build/comp4/netlist/comp4.spice; its sha256 matches the file now).
 
 | figure | tt | ss | ff | worst corner | limit | margin | verdict |
 |---|---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Independent comparison (schematic; `drsar crosscheck comp4`, a second bench that
 
 ## Extracted figures
 
-Made by `drsar bench comp4 --mc 30 --seed 11 --extracted` at commit cf85c5222f16 (netlist build/comp4/pex/comp4_pex.spice; its sha256 matches the file now).
+Made by `drsar bench comp4 --mc 30 --seed 11 --extracted` at commit 250bd3dd7f4a (netlist build/comp4/pex/comp4_pex.spice; its sha256 matches the file now).
 
 | figure | tt | ss | ff | worst corner | limit | margin | verdict |
 |---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # drsar system model: datasheet
 
-Written by `drsar fft --mc 30 --seed 11` at commit cf85c5222f16 (specification sha256 31ce87780930b3c4775d9bc5ca4e46768162ecdf31b42edbc8710d5b39a648f6); the figures are in build/system/fft.json. Verdict of the command: PASS.
+Written by `drsar fft --mc 30 --seed 11` at commit 250bd3dd7f4a (specification sha256 2f496e571c789b55c4475eeca4812ca93dd782473c6252e2b82a60da51b2ae12); the figures are in build/system/fft.json. Verdict of the command: PASS.
 
 What this is: a behavioural model of the converter, run in numpy, not a circuit simulation and not an extracted view. The DAC's weights come from nodal analysis of the specification's capacitors with one Monte Carlo draw of capacitor mismatch per die (the kit's cap_mim_m3_1 mismatch model, binding, and 5 % on every capacitor, stress); each comparator is a threshold with its input-referred noise and a residual offset, the sampled kT/C noise is added, every sample is converted twice (offset double conversion) and the LMS of Nunes Section II-B learns the weights from the decisions. Each of 30 draws (seed 11) per mismatch case runs at every sign-off corner (tt, ss, ff) with noise off and on, and a coherent 512-point FFT (bin 53, fin 1.035 MHz, fs 10 MS/s, -1.0 dBFS) gives ENOB, SNDR, SFDR and THD. Every figure here is behavioural, not extracted: no figure on this page is a sign-off of the extracted converter.
 
